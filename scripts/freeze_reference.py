@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Freeze the schematic read access time at typical into sizing/reference.toml."""
+import argparse
+import datetime
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+COMMAND = ["signoff", "sim", "signoff/regfile.toml", "access", "--corner", "tt"]
+FIGURE = re.compile(r"^\s*t_access_ns\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def parse_access(text):
+    """The one t_access_ns value that a run printed, in ns."""
+    values = {float(v) for v in FIGURE.findall(text)}
+    if len(values) != 1:
+        raise ValueError(f"expected one t_access_ns in the run's output, found {sorted(values) or 'none'}")
+    value = values.pop()
+    if not 0.1 < value < 50:
+        raise ValueError(f"t_access_ns = {value} is not a read access time in ns")
+    return value
+
+
+def git(*args):
+    return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+
+def reference_text(value, command, stamp, commit, dirty):
+    state = "with uncommitted changes" if dirty else "clean"
+    return (
+        "# Written by scripts/freeze_reference.py: the schematic read access time at typical,\n"
+        "# frozen before layout as the reference of the sizing loop\n"
+        f'figure = "access.t_access_ns"\n'
+        f"t_access_ns = {value:.4f}\n"
+        f'corner = "tt"\n'
+        f'view = "schematic"\n'
+        f'run = "{" ".join(command)}"\n'
+        f'date = "{stamp}"\n'
+        f'commit = "{commit} ({state})"\n'
+    )
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "sizing" / "reference.toml"))
+    args = parser.parse_args()
+    result = subprocess.run(COMMAND, cwd=ROOT, capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    if result.returncode != 0:
+        sys.stderr.write(result.stderr)
+        sys.exit(f"freeze: {' '.join(COMMAND)} exited with {result.returncode}")
+    value = parse_access(result.stdout)
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+    dirty = bool(git("status", "--porcelain", "cells", "spice", "benches", "sizing/groups.toml"))
+    Path(args.out).write_text(reference_text(value, COMMAND, stamp, git("rev-parse", "--short", "HEAD"), dirty))
+    print(f"freeze: t_access_ns = {value:.4f} written to {args.out}")
+
+
+if __name__ == "__main__":
+    main()

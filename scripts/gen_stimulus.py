@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+"""Write the seeded stimulus and check files of the whole-macro benches into tests/cases/."""
+import argparse
+import random
+from pathlib import Path
+
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 5.0
+EDGE_NS = 0.1
+# Published input window around the rising clk edge (datasheet, Ports)
+SETUP_NS = 0.5
+HOLD_NS = 0.5
+BITS = 16
+WORDS = 16
+ADDRESS_BITS = 4
+PATTERN_SEED = 0
+POWER_SEED = 2026
+CELL = "xdut.xcore.xarray.xcol{column}.xcell{row}"
+
+PINS = (["we"] + [f"wa{i}" for i in range(ADDRESS_BITS)] + [f"wd{i}" for i in range(BITS)]
+        + ["re"] + [f"ra{i}" for i in range(ADDRESS_BITS)])
+
+
+def edge(cycle):
+    return FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
+def pin_levels(cycle):
+    """Levels of every input pin for one cycle: (we, wa, wd, re, ra)."""
+    we, wa, wd, re, ra = cycle
+    levels = {"we": we, "re": re}
+    levels.update({f"wa{i}": (wa >> i) & 1 for i in range(ADDRESS_BITS)})
+    levels.update({f"ra{i}": (ra >> i) & 1 for i in range(ADDRESS_BITS)})
+    levels.update({f"wd{i}": (wd >> i) & 1 for i in range(BITS)})
+    return levels
+
+
+def pwl_points(values, valid_only_in_window):
+    """PWL corners for one pin. Outside the setup/hold window the pin carries the opposite
+    of the value that the next edge needs, so a register that samples early or late fails."""
+    points = [(0.0, values[0])]
+    level = values[0]
+
+    def move(t, new):
+        nonlocal level
+        if new != level:
+            points.append((t, level))
+            points.append((t + EDGE_NS, new))
+            level = new
+
+    for k, value in enumerate(values):
+        t_edge = edge(k)
+        if valid_only_in_window:
+            move(t_edge - SETUP_NS - EDGE_NS / 2, value)
+            if k + 1 < len(values):
+                move(t_edge + HOLD_NS - EDGE_NS / 2, 1 - values[k + 1])
+        else:
+            move(t_edge - PERIOD_NS / 2, value)
+    return points
+
+
+def source_lines(cycles):
+    rows = [pin_levels(c) for c in cycles]
+    lines = ["* inputs, valid only inside the setup and hold window"]
+    for pin in PINS:
+        points = pwl_points([r[pin] for r in rows], True)
+        text = " ".join(f"{t:.2f}n {'{vdd}' if v else '0'}" for t, v in points)
+        lines.append(f"vs_{pin} s_{pin} 0 pwl({text})")
+    clock = [(0.0, 0)]
+    for k in range(len(cycles)):
+        t = edge(k)
+        clock += [(t - EDGE_NS / 2, 0), (t + EDGE_NS / 2, 1),
+                  (t + PERIOD_NS / 2 - EDGE_NS / 2, 1), (t + PERIOD_NS / 2 + EDGE_NS / 2, 0)]
+    text = " ".join(f"{t:.2f}n {'{vdd}' if v else '0'}" for t, v in clock)
+    lines.append(f"vs_clk s_clk 0 pwl({text})")
+    return lines
+
+
+def read_checks(cycles, contents, sample_offsets_ns):
+    """Expected rd at each sample. contents maps address to word before cycle 0; a cycle with
+    re low expects rd to keep the last word read."""
+    words = dict(contents)
+    checks = []
+    shown = None
+    for k, (we, wa, wd, re, ra) in enumerate(cycles):
+        if re:
+            shown = words.get(ra)
+        if shown is not None:
+            for offset in sample_offsets_ns:
+                checks.append((k, edge(k) + offset, shown))
+        if we:
+            words[wa] = wd
+    return checks, words
+
+
+def check_lines(checks, final_words, end_ns):
+    lines, names = ["* read checks"], []
+    for k, t, word in checks:
+        for bit in range(BITS):
+            name = f"rd_c{k}_{t - edge(k):.1f}ns_b{bit}".replace(".", "p")
+            want = (word >> bit) & 1
+            lines.append(f".meas tran {name} find v(rd{bit}) at={t:.2f}n")
+            names.append((name, want))
+    lines.append("* cell states at the end")
+    lines.append(".save " + " ".join(f"v(rd{bit})" for bit in range(BITS)))
+    for row, word in sorted(final_words.items()):
+        for bit in range(BITS):
+            node = CELL.format(column=bit, row=row)
+            name = f"cell_r{row}_b{bit}"
+            lines.append(f".save v({node}.q) v({node}.qb)")
+            lines.append(f".meas tran {name} find par('v({node}.q) - v({node}.qb)') at={end_ns:.2f}n")
+            names.append((name, (word >> bit) & 1))
+    lines.append("* a bit is wrong when it sits on the wrong side of vdd/2 (cells: of zero)")
+    terms = []
+    for name, want in names:
+        bar = "0" if name.startswith("cell_") else "vdd/2"
+        test = f"{name} > {bar} ? 0 : 1" if want else f"{name} > {bar} ? 1 : 0"
+        lines.append(f".meas tran e_{name} param='{test}'")
+        terms.append(f"e_{name}")
+    total = []
+    for i in range(0, len(terms), 8):
+        total.append(" + ".join(terms[i:i + 8]))
+    lines.append(".meas tran errors param='" + "\n+ + ".join(total) + "'")
+    return lines
+
+
+def preset_lines(contents):
+    lines = ["* array preset"]
+    for row, word in sorted(contents.items()):
+        for bit in range(BITS):
+            node = CELL.format(column=bit, row=row)
+            high, low = ("q", "qb") if (word >> bit) & 1 else ("qb", "q")
+            lines.append(f".ic v({node}.{high})={{vdd}} v({node}.{low})=0")
+    return lines
+
+
+def pattern():
+    a, b, word = 5, 10, 0xC3A5
+    board, inverse = 0x5555, 0xAAAA
+    # (we, wa, wd, re, ra)
+    cycles = [(1, b, word, 0, a),
+              (1, a, inverse, 1, b),
+              (1, a, board, 1, b),
+              (0, b, ~word & 0xFFFF, 1, a),
+              (1, a, inverse, 1, b),
+              (0, b, ~word & 0xFFFF, 0, a),
+              (0, a, board, 1, a),
+              (0, a, board, 1, b)]
+    checks, final = read_checks(cycles, {}, (5.0, PERIOD_NS - 0.1))
+    end = edge(len(cycles))
+    text = (["* Generated by scripts/gen_stimulus.py (pattern); edit the script, not this file"]
+            + source_lines(cycles) + check_lines(checks, final, end - 0.1)
+            + [f".tran 0.1n {end:.1f}n"])
+    return "\n".join(text) + "\n"
+
+
+def power(seed=POWER_SEED):
+    generator = random.Random(seed)
+    preset = generator.sample(range(1 << BITS), WORDS)
+    contents = dict(enumerate(preset))
+    writes = generator.sample(range(WORDS), WORDS)
+    while True:
+        reads = generator.sample(range(WORDS), WORDS)
+        if all(r != w for r, w in zip(reads, writes)):
+            break
+    data = [generator.randrange(1 << BITS) for _ in range(WORDS)]
+    cycles = [(1, w, d, 1, r) for w, d, r in zip(writes, data, reads)]
+    checks, final = read_checks(cycles, contents, (PERIOD_NS - 0.1,))
+    end = edge(len(cycles))
+    text = ([f"* Generated by scripts/gen_stimulus.py (power, seed {seed}); edit the script, not this file"]
+            + preset_lines(contents) + source_lines(cycles) + check_lines(checks, final, end - 0.1)
+            + [f".param t_start={edge(0):.1f}n t_stop={end:.1f}n",
+               f".tran 0.1n {end:.1f}n"])
+    return "\n".join(text) + "\n"
+
+
+def leakage(seed=POWER_SEED + 1, settle_ns=60.0, window_ns=20.0):
+    """Two cycles set the registers and the output latches, then the clock stops low."""
+    generator = random.Random(seed)
+    contents = dict(enumerate(generator.sample(range(1 << BITS), WORDS)))
+    cycles = [(1, 0, contents[0], 1, 1), (0, 0, contents[0], 1, 2)]
+    checks, final = read_checks(cycles, contents, (PERIOD_NS - 0.1,))
+    stop = edge(len(cycles)) + settle_ns
+    lines = ["* every cell must hold at least 0.8 vdd between its nodes"]
+    weak = []
+    for row in range(WORDS):
+        for bit in range(BITS):
+            node = CELL.format(column=bit, row=row)
+            name = f"split_r{row}_b{bit}"
+            lines.append(f".meas tran {name} find par('abs(v({node}.q) - v({node}.qb))') at={stop:.2f}n")
+            lines.append(f".meas tran w_{name} param='{name} < 0.8 * vdd ? 1 : 0'")
+            weak.append(f"w_{name}")
+    total = [" + ".join(weak[i:i + 8]) for i in range(0, len(weak), 8)]
+    lines.append(".meas tran weak_cells param='" + "\n+ + ".join(total) + "'")
+    text = ([f"* Generated by scripts/gen_stimulus.py (leakage, seed {seed}); edit the script, not this file"]
+            + preset_lines(contents) + source_lines(cycles) + check_lines(checks, final, stop) + lines
+            + [f".param t_start={stop - window_ns:.1f}n t_stop={stop:.1f}n",
+               f".tran 0.1n {stop:.1f}n"])
+    return "\n".join(text) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(Path(__file__).resolve().parent.parent / "tests" / "cases"))
+    out = Path(parser.parse_args().out)
+    (out / "pattern.spice").write_text(pattern())
+    (out / "power.spice").write_text(power())
+    (out / "leakage.spice").write_text(leakage())
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,71 @@
+* rf16x16: 16 words x 16 bits, one write port and one read port
+* The core brings each block group out on its own supply, so the power bench can split the total
+
+.subckt rf16x16_core clk we wa0 wa1 wa2 wa3
++ wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
++ re ra0 ra1 ra2 ra3
++ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
++ vcell vwd vrs vlat vdec vreg vctrl vss
+
+* timing
+xctrl clk we_q re_q rclk wl_en_w wl_en_r pre_b lat_en vctrl vss rf_ctrl
+xwire_rclk rclk vss rf_wire_rclk
+
+* write port registers
+xreg_we we rclk we_q vreg vss rf_dff
+xreg_wa0 wa0 rclk wa_q0 vreg vss rf_dff
+xreg_wa1 wa1 rclk wa_q1 vreg vss rf_dff
+xreg_wa2 wa2 rclk wa_q2 vreg vss rf_dff
+xreg_wa3 wa3 rclk wa_q3 vreg vss rf_dff
+xreg_wd0 wd0 rclk wd_q0 vreg vss rf_dff
+xreg_wd1 wd1 rclk wd_q1 vreg vss rf_dff
+xreg_wd2 wd2 rclk wd_q2 vreg vss rf_dff
+xreg_wd3 wd3 rclk wd_q3 vreg vss rf_dff
+xreg_wd4 wd4 rclk wd_q4 vreg vss rf_dff
+xreg_wd5 wd5 rclk wd_q5 vreg vss rf_dff
+xreg_wd6 wd6 rclk wd_q6 vreg vss rf_dff
+xreg_wd7 wd7 rclk wd_q7 vreg vss rf_dff
+xreg_wd8 wd8 rclk wd_q8 vreg vss rf_dff
+xreg_wd9 wd9 rclk wd_q9 vreg vss rf_dff
+xreg_wd10 wd10 rclk wd_q10 vreg vss rf_dff
+xreg_wd11 wd11 rclk wd_q11 vreg vss rf_dff
+xreg_wd12 wd12 rclk wd_q12 vreg vss rf_dff
+xreg_wd13 wd13 rclk wd_q13 vreg vss rf_dff
+xreg_wd14 wd14 rclk wd_q14 vreg vss rf_dff
+xreg_wd15 wd15 rclk wd_q15 vreg vss rf_dff
+
+* read port registers
+xreg_re re rclk re_q vreg vss rf_dff
+xreg_ra0 ra0 rclk ra_q0 vreg vss rf_dff
+xreg_ra1 ra1 rclk ra_q1 vreg vss rf_dff
+xreg_ra2 ra2 rclk ra_q2 vreg vss rf_dff
+xreg_ra3 ra3 rclk ra_q3 vreg vss rf_dff
+
+* decoders
+xwdec wa_q0 wa_q1 wa_q2 wa_q3 wl_en_w
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ vdec vss rf_dec4x16
+xrdec ra_q0 ra_q1 ra_q2 ra_q3 wl_en_r
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vdec vss rf_dec4x16
+
+* array
+xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wd_q0 wd_q1 wd_q2 wd_q3 wd_q4 wd_q5 wd_q6 wd_q7 wd_q8 wd_q9 wd_q10 wd_q11 wd_q12 wd_q13 wd_q14 wd_q15
++ pre_b lat_en
++ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
++ vcell vwd vrs vlat vss rf_array
+.ends
+
+.subckt rf16x16 clk we wa0 wa1 wa2 wa3
++ wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
++ re ra0 ra1 ra2 ra3
++ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
++ vdd vss
+xcore clk we wa0 wa1 wa2 wa3
++ wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
++ re ra0 ra1 ra2 ra3
++ rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
++ vdd vdd vdd vdd vdd vdd vdd vss rf16x16_core
+.ends
