@@ -40,11 +40,16 @@ vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
 .meas tran t_access_ns param='max(max(t_access_01_ns, t_access_11_ns), t_access_10_ns)'
 
 * stage delays of the 0 to 1 read
-.meas tran t_clk_wlen_ns trig v(clk) val='vdd/2' rise=2 targ v(wl_en_r) val='vdd/2' rise=2
-.meas tran t_wlen_rwl_ns trig v(wl_en_r) val='vdd/2' rise=2 targ v(rwl7) val='vdd/2' rise=1
-.meas tran t_rwl_rbl_ns trig v(rwl7) val='vdd/2' rise=1 targ v(xcol.sout) val='vdd/2' rise=1 td=25n
-.meas tran t_sense_latch_ns trig v(xcol.sout) val='vdd/2' rise=1 td=25n targ v(rd) val='vdd/2' rise=last from=25n to=35n
-.meas tran t_clk_rclk_ns trig v(clk) val='vdd/2' rise=2 targ v(rclk) val='vdd/2' rise=2
+.meas tran d_clk_wlen trig v(clk) val='vdd/2' rise=2 targ v(wl_en_r) val='vdd/2' rise=2
+.meas tran d_wlen_rwl trig v(wl_en_r) val='vdd/2' rise=2 targ v(rwl7) val='vdd/2' rise=1
+.meas tran d_rwl_sense trig v(rwl7) val='vdd/2' rise=1 targ v(xcol.sout) val='vdd/2' rise=1 td=25n
+.meas tran d_sense_rd trig v(xcol.sout) val='vdd/2' rise=1 td=25n targ v(rd) val='vdd/2' rise=last from=25n to=35n
+.meas tran d_clk_rclk trig v(clk) val='vdd/2' rise=2 targ v(rclk) val='vdd/2' rise=2
+.meas tran t_clk_wlen_ns param='d_clk_wlen * 1e9'
+.meas tran t_wlen_rwl_ns param='d_wlen_rwl * 1e9'
+.meas tran t_rwl_sense_ns param='d_rwl_sense * 1e9'
+.meas tran t_sense_rd_ns param='d_sense_rd * 1e9'
+.meas tran t_clk_rclk_ns param='d_clk_rclk * 1e9'
 
 * precharge restarts only after the read word line has fallen
 .meas tran rwl_fall when v(rwl7)='vdd/2' fall=1

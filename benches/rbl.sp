@@ -29,16 +29,19 @@ xtrip trip_in vdd trip_out vdd 0 rf_rdsense
 
 .save v(clk) v(xcol.rbl) v(trip_in) v(trip_out) v(vdd)
 .control
-dc vtrip 0 2.0 0.002
+* vectors stay with their plot, so the values carried into the transient are strings
+dc vtrip 0 2.0 0.005
 meas dc supply find v(vdd) at=0
 let half = supply / 2
-meas dc trip when v(trip_out)=$&half fall=1
-tran 0.1n 40n
-meas tran sense_instant when v(clk)=$&half fall=2
-meas tran rbl_sense find v(xcol.rbl) at=$&sense_instant
-let margin = (rbl_sense - trip) * 1000
+set half = "$&half"
+meas dc trip when v(trip_out)=$half fall=1
 let trip_mv = trip * 1000
-echo "trip_mv = $&trip_mv"
+set trip_mv = "$&trip_mv"
+tran 0.1n 40n
+meas tran sense_instant when v(clk)=$half fall=2
+meas tran rbl_sense find v(xcol.rbl) at=$&sense_instant
+let margin = rbl_sense * 1000 - $trip_mv
+echo "trip_mv = $trip_mv"
 echo "margin_mv = $&margin"
 .endc
 .end

@@ -7,7 +7,7 @@ E {}
 T {storage core} 40 -520 0 0 0.4 0.4 {}
 T {write access} 560 -520 0 0 0.4 0.4 {}
 T {read stack} 1000 -520 0 0 0.4 0.4 {}
-T {weakest legal pull-up, so the write access wins} 40 -470 0 0 0.25 0.25 {}
+T {narrow and 0.2 long: the write access wins, and the pull-up that is off leaks 50x less at 125 C} 40 -470 0 0 0.25 0.25 {}
 T {no read current flows through the core, so minimum pull-down} 40 -200 0 0 0.25 0.25 {}
 T {0.7 um wide: write margin mean >= 500 mV at fs_hot, sigma ~30 mV (benches/write.sp)} 560 -470 0 0 0.25 0.25 {}
 T {read current against the keeper and 15 leaking cells} 1000 -470 0 0 0.25 0.25 {}
@@ -19,7 +19,7 @@ C {devices/iopin.sym} 1300 -440 0 0 {name=p5 lab=rbl}
 C {devices/iopin.sym} 1300 -410 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} 1300 -380 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -380 0 0 {name=M1
-L=0.15
+L=0.2
 W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 120 -290 0 0 {name=l6 lab=q}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 120 -260 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -380 0 0 {name=M3
-L=0.15
+L=0.2
 W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"

@@ -9,13 +9,14 @@ T {input gate} 360 -520 0 0 0.4 0.4 {}
 T {storage} 660 -520 0 0 0.4 0.4 {}
 T {clocked feedback} 960 -560 0 0 0.4 0.4 {}
 T {output buffer} 1360 -520 0 0 0.4 0.4 {}
+T {every pfet at L=0.2: a 0.15 pfet that is off leaks about 0.2 uA/um at 125 C} 60 -60 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -600 0 0 {name=p1 lab=d}
 C {devices/iopin.sym} -200 -570 0 0 {name=p2 lab=en}
 C {devices/iopin.sym} -200 -540 0 0 {name=p3 lab=q}
 C {devices/iopin.sym} -200 -510 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -200 -480 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M1
-L=0.15
+L=0.2
 W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -60,7 +61,7 @@ C {devices/lab_pin.sym} 420 -430 0 0 {name=l10 lab=d}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l11 lab=x}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -280 0 0 {name=M4
-L=0.15
+L=0.2
 W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -75,7 +76,7 @@ C {devices/lab_pin.sym} 420 -310 0 0 {name=l14 lab=d}
 C {devices/lab_pin.sym} 420 -250 0 0 {name=l15 lab=x}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -400 0 0 {name=M5
-L=0.15
+L=0.2
 W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -105,7 +106,7 @@ C {devices/lab_pin.sym} 720 -310 0 0 {name=l22 lab=xb}
 C {devices/lab_pin.sym} 720 -250 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 720 -280 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -460 0 0 {name=M7
-L=0.15
+L=0.2
 W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -120,7 +121,7 @@ C {devices/lab_pin.sym} 1020 -490 0 0 {name=l26 lab=vdd}
 C {devices/lab_pin.sym} 1020 -430 0 0 {name=l27 lab=hold_p}
 C {devices/lab_pin.sym} 1020 -460 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -360 0 0 {name=M8
-L=0.15
+L=0.2
 W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
@@ -165,7 +166,7 @@ C {devices/lab_pin.sym} 1020 -170 0 0 {name=l38 lab=hold_n}
 C {devices/lab_pin.sym} 1020 -110 0 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 1020 -140 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M11
-L=0.15
+L=0.2
 W=1.0
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"

@@ -61,8 +61,8 @@ C {devices/lab_pin.sym} 620 -370 0 0 {name=l11 lab=rbl}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l12 lab=vdd}
 T {long keeper: beats 15 leaking cells, loses to one read stack} 660 -410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -250 0 0 {name=M4
-L=0.15
-W=1.26
+L=0.2
+W=1.5
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 580 -250 0 0 {name=l13 lab=rbl}
 C {devices/lab_pin.sym} 620 -280 0 0 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 620 -220 0 0 {name=l15 lab=sout}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l16 lab=vdd}
-T {wide pull-up puts the trip near 0.6 vdd} 660 -260 0 0 0.25 0.25 {}
+T {3.6x the nfet width skews the trip up; L=0.2 (off in standby) costs Vt and leaves it near 0.47 vdd} 660 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -130 0 0 {name=M5
 L=0.15
 W=0.42

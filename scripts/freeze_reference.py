@@ -9,15 +9,23 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = ["signoff", "sim", "signoff/regfile.toml", "access", "--corner", "tt"]
-FIGURE = re.compile(r"^\s*t_access_ns\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+# signoff prints one line per run; the line of the corner's own temperature has no "temp="
+RUN_LINE = re.compile(r"^access tt: (.*)$", re.M)
+FIGURE = re.compile(r"(?:^|, )t_access_ns=([^,\s]+)")
 
 
 def parse_access(text):
-    """The one t_access_ns value that a run printed, in ns."""
-    values = {float(v) for v in FIGURE.findall(text)}
+    """t_access_ns of the run at the typical corner's own temperature, in ns."""
+    lines = RUN_LINE.findall(text)
+    if len(lines) != 1:
+        raise ValueError(f"expected one 'access tt:' line in the run's output, found {len(lines)}")
+    values = FIGURE.findall(lines[0])
     if len(values) != 1:
-        raise ValueError(f"expected one t_access_ns in the run's output, found {sorted(values) or 'none'}")
-    value = values.pop()
+        raise ValueError("the 'access tt:' line holds no single t_access_ns")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise ValueError(f"t_access_ns = {values[0]} is not a number") from None
     if not 0.1 < value < 50:
         raise ValueError(f"t_access_ns = {value} is not a read access time in ns")
     return value

@@ -1,0 +1,128 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the
+plan, each hunting one kind of failure (ordinary operation, limits and mode changes, budgets) by
+hand calculation. A second review read the plan and the specification again and added cases
+SR1 to SR4. Every finding is listed below with the run or test that covers it now, or the later
+work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the whole sign-off) or
+``signoff sim signoff/regfile.toml BENCH`` (one bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - critical
+     - ``we`` and ``re`` reached no gate, so a cycle with ``we`` low rewrote the addressed row
+       and a cycle with ``re`` low still changed ``rd``.
+     - ``rf_ctrl`` gates ``wl_en`` with ``we_q`` and ``re_q`` into one predecoder per port, and
+       ``lat_en`` with ``re_q``.
+     - Pattern bench, cycle 3 (``we`` low aimed at row B with inverted data) and cycle 5 (``re``
+       low, ``rd`` must hold), counted in ``pattern.errors`` at every corner.
+   * - DR2
+     - critical
+     - Kit flops and ``wl_en`` into 32 gates put the power at 239 to 289 uW against 250 uW.
+     - Own ``rf_dff``, port enable into one predecoder, precharge restarted after ``rwl`` falls.
+     - Power bench at tt, with every block group on its own supply and the breakdown printed.
+   * - DR3
+     - critical
+     - The model left out ``wl_en`` to far-end ``rwl`` and the keeper's contention, 10 to 13%
+       error at ss_cold.
+     - Model parameters from block benches, including those two terms.
+     - Later work: the model is not built yet (pending). The access bench already prints the
+       stage delays that the model will be held to.
+   * - DR4
+     - major
+     - The latch passed the precharged ``rbl`` before the discharge, so a 1 after a 1 glitched
+       and the access figure caught the glitch.
+     - ``lat_en`` needs ``re_q``; the access figure is the last 50% crossing before the sense
+       instant.
+     - Access bench reads 0 to 1, 1 to 1 and 1 to 0 and reports the worst.
+   * - DR5
+     - major
+     - Minimum write access devices gave a write-margin sigma near 60 mV, so the 4-sigma goal
+       passed on some seeds only.
+     - Write access at least 0.6 um wide; targets of 500 mV mean and 45 mV sigma.
+     - Write row at every corner with 30 samples. The 300-sample run at sf_cold is later work.
+   * - DR6
+     - major
+     - The largest square of the larger lobe overstates the hold margin under mismatch.
+     - Largest square of the smaller lobe.
+     - ``tests/test_snm.py``: butterflies skewed one way and then the other must give the
+       smaller lobe both times.
+   * - DR7
+     - major
+     - Whole-macro runs could exceed the time-out and CI its 30 minutes.
+     - Pattern at 8 cycles, no forced step, faults on short benches, long sweeps as make targets.
+     - The timed CI run in a clean clone; its wall time and each whole-macro run's time are in
+       the README.
+   * - DR8
+     - minor
+     - Precharge restarted while the far-end ``rwl`` was still high, a crowbar in the columns
+       reading 1.
+     - ``pre_b`` falls after a delay that copies the word-line path.
+     - Own row ``precharge_gap`` (``access.precharge_gap_ns`` above 0) at every corner.
+   * - DR9
+     - minor
+     - With no state set, cells and latches could sit metastable and draw 1000 times the
+       standby row.
+     - Every cell is preset and every latch and register set by two cycles before the clock
+       stops.
+     - Own row ``standby_state``: the leakage bench counts cells holding less than 0.8 vdd.
+   * - DR10
+     - minor
+     - The periphery leaks 2 to 4 times its budget at 125 C.
+     - 4 uA periphery and 1 uA cell budget, long devices in the drivers and ``rf_dff``.
+     - The leakage bench prints the array and periphery currents apart. Closing the stretch row
+       is later work.
+   * - DR11
+     - minor
+     - Access line items at ss did not match the budget.
+     - Lines reallocated to 1.8, 0.6, 0.7, 0.3 and 0.8 ns.
+     - Access bench stage delays at ss_cold, -40 and 125 C (row ``read_access``).
+   * - DR12
+     - note
+     - The written row held no known value before the checkerboard.
+     - Row A is first written with the inverse checkerboard.
+     - Pattern bench, cycle 1.
+   * - DR13
+     - note
+     - March C- at full word-line level passes a cell with about 50 mV of write margin.
+     - None within the specification; a weak-write screen is a later mode.
+     - Later work.
+   * - DR14
+     - note
+     - A configuration of kind analog cannot include the locked limits.
+     - The drawn column gets its own analog configuration.
+     - Later work, once the column is drawn (pending ``column-layout``).
+   * - SR1
+     - major
+     - The pattern bench read row A only after both writes, expecting the value it held before
+       them, so lost writes passed.
+     - Cycle 3 has ``we`` low and reads row A, which must hold the checkerboard.
+     - Pattern bench, cycle 3, at every corner.
+   * - SR2
+     - major
+     - Only two rows were checked on transistors, so a decoder or word-line wiring slip could
+       ship.
+     - The power bench writes and reads all 16 addresses from distinct preset words.
+     - Own row ``power_readback``: wrong read bits and wrong final cell states over the 256
+       cells.
+   * - SR3
+     - major
+     - No input setup or hold time was published, although the register clock lags ``clk``.
+     - Setup and hold are given in the datasheet's port table; whole-macro benches drive each
+       input valid only inside that window and its inverse outside it.
+     - Pattern, power and leakage benches. Constraining the March C- engine's outputs with the
+       same figures is later work (pending ``flow``).
+   * - SR4
+     - major
+     - Nothing selects between the March C- engine and the normal users of the ports.
+     - The input multiplexer goes into the March C- engine with a test-mode input.
+     - Later work (pending ``bist``).

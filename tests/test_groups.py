@@ -1,0 +1,82 @@
+"""Tests of the matched-group table check and its writer."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+import groups
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLE = """
+[read_stack]
+cell = "rf_bitcell"
+w = {w}
+l = 0.15
+w_min = 0.42
+w_max = 1.26
+w_step = 0.07
+"""
+
+
+def write_table(tmp_path, w="0.63", extra=""):
+    path = tmp_path / "groups.toml"
+    path.write_text(TABLE.format(w=w) + extra)
+    return path
+
+
+@pytest.fixture
+def cells(tmp_path):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(ROOT / "cells" / "rf_bitcell.sch", folder)
+    return folder
+
+
+def test_project_schematics_match_the_table():
+    table = groups.load_table(ROOT / "sizing" / "groups.toml")
+    assert groups.check(table, ROOT / "cells") == []
+
+
+def test_apply_then_check_moves_both_devices(tmp_path, cells):
+    table = groups.load_table(write_table(tmp_path, "0.84"))
+    assert len(groups.check(table, cells)) == 2
+    groups.apply(table, cells)
+    assert groups.check(table, cells) == []
+    widths = [w for _, w, _ in groups.tagged_devices((cells / "rf_bitcell.sch").read_text(), "read_stack")]
+    assert widths == [0.84, 0.84]
+
+
+def test_one_device_off_the_table_is_caught(tmp_path, cells):
+    table = groups.load_table(write_table(tmp_path))
+    groups.apply(table, cells)
+    text = (cells / "rf_bitcell.sch").read_text()
+    first = text.index("group=read_stack")
+    start = text.rindex("W=0.63", 0, first)
+    (cells / "rf_bitcell.sch").write_text(text[:start] + "W=0.7" + text[start + 6:])
+    problems = groups.check(table, cells)
+    assert len(problems) == 1 and "W=0.7" in problems[0]
+
+
+def test_untagged_cell_and_missing_cell_fail(tmp_path, cells):
+    text = (cells / "rf_bitcell.sch").read_text().replace("group=read_stack\n", "")
+    (cells / "rf_bitcell.sch").write_text(text)
+    table = groups.load_table(write_table(tmp_path))
+    assert "tags 0 devices" in groups.check(table, cells)[0]
+    (cells / "rf_bitcell.sch").unlink()
+    assert "missing" in groups.check(table, cells)[0]
+
+
+@pytest.mark.parametrize("w", ["0.64", "1.33", "0.35"])
+def test_sizes_off_the_grid_or_out_of_bounds_are_refused(tmp_path, w):
+    with pytest.raises(ValueError):
+        groups.load_table(write_table(tmp_path, w))
+
+
+def test_garbled_table_is_refused(tmp_path):
+    path = tmp_path / "groups.toml"
+    path.write_text("[read_stack]\ncell = rf_bitcell\n")
+    with pytest.raises(Exception):
+        groups.load_table(path)
+    path.write_text('[read_stack]\ncell = "rf_bitcell"\nw = 0.63\n')
+    with pytest.raises(ValueError, match="no l"):
+        groups.load_table(path)
