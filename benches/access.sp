@@ -25,7 +25,7 @@ vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
 
 .tran 0.1n 85n
 .save v(clk) v(rd) v(wl_en_r) v(rclk) v(pre_b) v(lat_en) v(xcol.rbl) v(xcol.sout)
-+ v(rwl7) v(rwl12) v(rwl15) v(ra_q1)
++ v(rwl7) v(rwl12) v(rwl15) v(ra_q1) v(xrdec.py1) v(xrdec.py3)
 
 * clk to rd, last 50% crossing before the sense instant (falling clk)
 .meas tran edge1 when v(clk)='vdd/2' rise=2
@@ -50,6 +50,19 @@ vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
 .meas tran t_rwl_sense_ns param='d_rwl_sense * 1e9'
 .meas tran t_sense_rd_ns param='d_sense_rd * 1e9'
 .meas tran t_clk_rclk_ns param='d_clk_rclk * 1e9'
+
+* register plus decode against the enable chain: the y predecoder of the read port has no
+* enable, so its new line marks when the address has settled (edges 2 and 3 change ra2, ra3)
+.meas tran d_clk_dec1 trig v(clk) val='vdd/2' rise=2 targ v(xrdec.py1) val='vdd/2' rise=1
+.meas tran d_clk_dec2 trig v(clk) val='vdd/2' rise=3 targ v(xrdec.py3) val='vdd/2' rise=1
+.meas tran d_clk_wlen3 trig v(clk) val='vdd/2' rise=3 targ v(wl_en_r) val='vdd/2' rise=3
+.meas tran t_clk_dec_ns param='max(d_clk_dec1, d_clk_dec2) * 1e9'
+.meas tran decode_guard param='min(d_clk_wlen, d_clk_wlen3) / max(d_clk_dec1, d_clk_dec2)'
+
+* precharge is released before the read word line starts to rise
+.meas tran pre_off when v(pre_b)='0.9 * vdd' rise=2
+.meas tran rwl_start when v(rwl7)='0.1 * vdd' rise=1
+.meas tran precharge_lead_ns param='(rwl_start - pre_off) * 1e9'
 
 * precharge restarts only after the read word line has fallen
 .meas tran rwl_fall when v(rwl7)='vdd/2' fall=1

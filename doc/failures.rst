@@ -37,3 +37,35 @@ One ss_cold mismatch sample was rejected as "not bistable" because the first poi
 landed 0.8 uV above vdd and the two transfer curves missed their crossing at the rail. The
 margin script now treats curves that end within one sweep step (1 mV) of each other as
 touching, and a test covers that case.
+
+Register flop never wrote a 0
+-----------------------------
+The first ``rf_dff`` had ratioed feedback inverters with L = 1 and a 0.42 um master pull-up.
+In a unit deck at tt, -40 C the master output held at 1.2 V and the slave node at 0.61 V: the
+master pull-up and the slave gate, two PMOS in series, lost to the slave feedback NMOS, so the
+read address stuck and the access bench's measures found nothing. Feedback at L = 2 and a
+0.84 um master pull-up fixed it at 1.8 V, but the access bench at ss_cold (1.6 V, -40 C) met
+the same fight again: row 12 was never selected because the slave node settled at 0.56 V.
+Longer feedback (L = 4, then 6) still failed at 1.3 V and -40 C in the unit deck at ss and sf,
+so no ratio held enough margin. The fix removes the fight: each feedback pull-down has a
+series NMOS cut by the clock while its gate is open (``clk`` in the master, the local ``ckb``
+in the slave). One minimum gate more sits on ``clk`` per flop. The unit deck now passes at
+tt, ss, ff, sf and fs, -40 and 125 C, from 1.3 to 1.95 V.
+
+Precharge released after the read word line rose
+------------------------------------------------
+With ``pre_b`` taken from the chain output ``dly``, the access bench gave a precharge lead of
+-0.013 ns at tt: the read word line started to rise while the precharge devices were still
+on. Taking ``pre_b`` from the chain tap one stage earlier left -0.015 ns at ff_hot, because the
+minimum NAND2 and 3 um inverter were slow into 32 um of precharge gate. Widening the NAND2
+NMOS to 1.68 um and the ``pre_b`` pull-up to 6 um gave 0.13 ns at ff_hot, -40 C and 0.45 ns at
+ss_cold; the own row ``precharge_lead`` now holds it above zero.
+
+Standby current ten times its row
+---------------------------------
+The first leakage run at ff_hot drew 9.8 uA against the 5 uA row. A 0.15 um PMOS that is off
+leaks about 0.2 uA per um at 125 C in the kit, and every cell pull-up, latch and driver used
+that length. Moving every PMOS of the cell, the latch and the periphery to L = 0.2 um (at most
+a few percent of drive) brought the standby current to 0.67 uA. The sense inverter's trip fell
+with the weaker pull-up, from near 0.6 vdd to 0.47 vdd; its pull-up was widened to 1.5 um and
+the read-bitline margin at ff_hot stays at 1010 mV against 200 mV.
