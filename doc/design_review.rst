@@ -28,7 +28,8 @@ work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the wh
    * - DR2
      - critical
      - Kit flops and ``wl_en`` into 32 gates put the power at 239 to 289 uW against 250 uW.
-     - Own ``rf_dff``, port enable into one predecoder, precharge restarted after ``rwl`` falls.
+     - Own ``rf_dff`` with clocked minimum feedback (35 fJ per cycle when toggling), port enable
+       into one predecoder, precharge restarted after ``rwl`` falls.
      - Power bench at tt, with every block group on its own supply and the breakdown printed.
    * - DR3
      - critical
@@ -67,7 +68,9 @@ work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the wh
      - Precharge restarted while the far-end ``rwl`` was still high, a crowbar in the columns
        reading 1.
      - ``pre_b`` falls after a delay that copies the word-line path.
-     - Own row ``precharge_gap`` (``access.precharge_gap_ns`` above 0) at every corner.
+     - Own row ``precharge_gap`` (``access.precharge_gap_ns`` above 0) at every corner, and
+       for the opposite edge own row ``precharge_lead``: ``pre_b`` must be released before the
+       read word line rises.
    * - DR9
      - minor
      - With no state set, cells and latches could sit metastable and draw 1000 times the
@@ -119,8 +122,10 @@ work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the wh
      - No input setup or hold time was published, although the register clock lags ``clk``.
      - Setup and hold are given in the datasheet's port table; whole-macro benches drive each
        input valid only inside that window and its inverse outside it.
-     - Pattern, power and leakage benches. Constraining the March C- engine's outputs with the
-       same figures is later work (pending ``flow``).
+     - Input-window bench ``inputs`` with own rows ``input_setup`` and ``input_hold`` at every
+       corner; the pattern, power and leakage benches drive inputs only inside the window.
+       Constraining the March C- engine's outputs with the same figures is later work (pending
+       ``flow``).
    * - SR4
      - major
      - Nothing selects between the March C- engine and the normal users of the ports.

@@ -47,10 +47,18 @@ read address stuck and the access bench's measures found nothing. Feedback at L 
 0.84 um master pull-up fixed it at 1.8 V, but the access bench at ss_cold (1.6 V, -40 C) met
 the same fight again: row 12 was never selected because the slave node settled at 0.56 V.
 Longer feedback (L = 4, then 6) still failed at 1.3 V and -40 C in the unit deck at ss and sf,
-so no ratio held enough margin. The fix removes the fight: each feedback pull-down has a
-series NMOS cut by the clock while its gate is open (``clk`` in the master, the local ``ckb``
-in the slave). One minimum gate more sits on ``clk`` per flop. The unit deck now passes at
-tt, ss, ff, sf and fs, -40 and 125 C, from 1.3 to 1.95 V.
+so no ratio held enough margin. The fix removes the fight: each feedback inverter is clocked,
+with a series PMOS and a series NMOS cut while the transmission gate in front of it is open,
+so the feedback devices go back to minimum size. The unit deck (d = 1, 0, 1, 1, 0, 0) passes
+at tt, ss, ff, sf and fs, -40 and 125 C, from 1.3 to 1.95 V.
+
+Power over its row at typical
+-----------------------------
+The first power run at tt gave 270.7 uW against the 250 uW row, with 68 uW in the 26 input
+flops. Each flop still had its L = 2 feedback inverters from the ratio fix above: their gates
+are charged on every data change, and a unit deck gave 66 fJ per cycle for a toggling flop.
+With the clocked minimum feedback the toggling flop takes 35 fJ per cycle (9.7 fJ when its
+data holds), the flops draw 34 uW and the power run at tt gives 238.0 uW.
 
 Precharge released after the read word line rose
 ------------------------------------------------

@@ -108,3 +108,98 @@ def test_committed_files_match_their_generators():
         assert (ROOT / "tests" / "cases" / name).read_text() == make(), name
     assert (ROOT / "spice" / "rf_column.spice").read_text() == gen_array.column()
     assert (ROOT / "spice" / "rf_array.spice").read_text() == gen_array.array()
+
+
+def test_window_setup_pin_moves_its_offset_before_the_test_edge():
+    offsets = (0.4, -0.1)
+    for value in (1, 0):
+        points = gs.window_points("setup", value, offsets)
+        for k, offset in enumerate(offsets):
+            prep, test = gs.edge(2 * k + 1), gs.edge(2 * k + 2)
+            assert level_at(points, prep) == 1 - value
+            assert level_at(points, test - offset - gs.EDGE_NS) == 1 - value
+            assert level_at(points, test - offset + gs.EDGE_NS) == value
+
+
+def test_window_hold_pin_leaves_its_offset_after_the_test_edge():
+    offsets = (0.4, 0.1)
+    for value in (1, 0):
+        points = gs.window_points("hold", value, offsets)
+        for k, offset in enumerate(offsets):
+            prep, test = gs.edge(2 * k + 1), gs.edge(2 * k + 2)
+            assert level_at(points, prep) == 1 - value
+            assert level_at(points, test) == value
+            assert level_at(points, test + offset - gs.EDGE_NS) == value
+            assert level_at(points, test + offset + gs.EDGE_NS) == 1 - value
+
+
+def evaluate_window(lines, measured):
+    """Evaluate the generated .meas param lines in order, as ngspice does, from given
+    measured values; returns every value."""
+    values = dict(measured)
+    for line in lines:
+        found = re.match(r"\.meas tran (\w+) param='(.*)'$", line)
+        if not found:
+            continue
+        expr = re.sub(r"(\w+) \? (\w+) : 9", r"(\2 if \1 else 9)", found.group(2))
+        values[found.group(1)] = eval(expr, {"min": min, "max": max}, values)
+    return values
+
+
+def window_measures(pin, value, offsets, clk_to_q, final_right, vdd=1.8):
+    """Measured values of one flop, with q stepping clk_to_q[k] ns after each clk pin edge."""
+    measured = {"vdd": vdd}
+    for k, offset in enumerate(offsets):
+        test = gs.edge(2 * k + 2)
+        name = f"{pin}_k{k}"
+        clk = (test + 0.2) * 1e-9
+        measured[f"clk_{name}"] = clk
+        quantity = "setup" if pin in ("ra0", "ra1") else "hold"
+        measured[f"d_{name}"] = clk - offset * 1e-9 if quantity == "setup" else clk + offset * 1e-9
+        cross = clk + clk_to_q[k] * 1e-9
+        start, stop = test * 1e-9, (test + gs.WINDOW_SPAN_NS) * 1e-9
+        measured[f"area_{name}"] = vdd * (stop - cross) if value else vdd * (cross - start)
+        right = final_right[k]
+        measured[f"end_{name}"] = (vdd if value else 0.0) if right else (0.0 if value else vdd)
+    return measured
+
+
+@pytest.mark.parametrize("pin, quantity, value", gs.WINDOW_FLOPS)
+def test_window_figure_is_the_smallest_offset_of_the_unbroken_passing_run(pin, quantity, value):
+    offsets = (0.6, 0.4, 0.2, 0.0, -0.2)
+    lines = gs.window_flop_lines(pin, quantity, value, offsets)
+    tag = "rise" if value else "fall"
+    # offsets 0.6 and 0.4 pass, 0.2 pushes clk to q out by 20%, 0.0 passes again, -0.2 ends wrong
+    measured = window_measures(pin, value, offsets, [0.5, 0.52, 0.6, 0.5, 0.5], [1, 1, 1, 1, 0])
+    measured[f"cq_nominal_{tag}"] = 0.5
+    values = evaluate_window(lines, measured)
+    assert values[f"cq_{pin}_k2"] == pytest.approx(0.6, abs=1e-6)
+    assert values[f"{quantity}_{tag}_ns"] == pytest.approx(0.4, abs=1e-6)
+    # a wrong final level fails even on time
+    measured = window_measures(pin, value, offsets, [0.5] * 5, [1, 1, 1, 0, 1])
+    measured[f"cq_nominal_{tag}"] = 0.5
+    assert evaluate_window(lines, measured)[f"{quantity}_{tag}_ns"] == pytest.approx(0.2, abs=1e-6)
+    # nothing passes: the figure is 9 ns, far over any window
+    measured = window_measures(pin, value, offsets, [0.5] * 5, [0] * 5)
+    measured[f"cq_nominal_{tag}"] = 0.5
+    assert evaluate_window(lines, measured)[f"{quantity}_{tag}_ns"] == 9
+
+
+def test_window_takes_the_worse_polarity_in_both_orders():
+    text = gs.inputs()
+    lines = text.splitlines()
+    for rise, fall, worst in ((0.1, -0.2, 0.1), (-0.2, 0.1, 0.1)):
+        values = evaluate_window([l for l in lines if l.startswith(".meas tran setup_ns")],
+                                 {"setup_rise_ns": rise, "setup_fall_ns": fall})
+        assert values["setup_ns"] == worst
+    assert any(l.startswith(".meas tran hold_ns param='max(hold_rise_ns, hold_fall_ns)'") for l in lines)
+    # the nominal clk to q is defined before the first pass flag that uses it
+    first_use = next(i for i, l in enumerate(lines) if "cq_nominal_rise" in l and "pass_" in l)
+    defined = next(i for i, l in enumerate(lines) if l.startswith(".meas tran cq_nominal_rise"))
+    assert defined < first_use
+
+
+@pytest.mark.parametrize("quantity, value", [("setup", 2), ("hld", 1), ("", 0)])
+def test_window_rejects_a_garbled_test(quantity, value):
+    with pytest.raises(ValueError):
+        gs.window_flop_lines("ra0", quantity, value, (0.2, 0.1))
