@@ -8,13 +8,18 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all setup netlist generated groups pytest pattern bench signoff freeze test
+.PHONY: all setup netlist generated groups pytest pattern bench signoff freeze plots test
 
 all: netlist
 
+# tools from apt where they are missing, Python packages from requirements.txt
 setup:
+	@missing=""; for tool in ngspice xschem; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	if [ -n "$$missing" ]; then apt-get update -q && apt-get install -y -q $$missing; fi
+	@command -v signoff >/dev/null || { echo "signoff is not installed, and nothing here can be signed off without it" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
 	@mkdir -p $(HOME)/.xschem
-	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@$(PYTHON) -m pip install --quiet --requirement requirements.txt
 
 netlist: $(NETLISTS)
 
@@ -46,6 +51,11 @@ bench: netlist
 # freeze the schematic read access time at typical as the sizing reference
 freeze: netlist
 	$(PYTHON) scripts/freeze_reference.py
+
+# datasheet plot of the read cycles at typical
+plots: setup netlist
+	signoff sim signoff/regfile.toml access --corner tt
+	$(PYTHON) scripts/plot_read_cycle.py
 
 signoff: netlist
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

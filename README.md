@@ -1,0 +1,109 @@
+# rf16x16 register file
+
+rf16x16 is a 16-word by 16-bit register file for SKY130 with one write port and one read
+port, built from 8T cells. It holds the telemetry and configuration space of a
+power-management chip: a sequencer writes one word while a host reads another in the same
+50 MHz cycle. It runs from 1.6 to 1.95 V over -40 to 125 C, and its main figure is zero bit
+errors with both ports active. Every block is a transistor circuit on the kit's devices. No
+block is drawn yet, so every figure below comes from the schematic.
+
+## Block diagram
+
+```
+ clk ─────────► rf_ctrl ──► rclk, wl_en_w, wl_en_r, pre_b, lat_en
+ we, wa[3:0] ─► rf_dff x5 ──► write decoder (rf_predec x2, rf_wldrv x16) ─► wwl[15:0]
+ re, ra[3:0] ─► rf_dff x5 ──► read decoder  (rf_predec x2, rf_wldrv x16) ─► rwl[15:0]
+ wd[15:0] ───► rf_dff x16 ─► rf_wdrv x16 ─► wbl, wblb ─┐
+                                                        ▼
+                        rf_array: 16 columns, each 16 rf_bitcell on wbl, wblb and rbl
+                                  rbl ─► rf_rdsense ─► rf_olatch ─► rd[15:0]
+```
+
+The leaf cells are xschem schematics in `cells/`. The column, the array, the decoders and the
+macro are SPICE in `spice/`, and the estimated wire loads sit in `spice/rf_loads.spice`. The
+array is typed out by `scripts/gen_array.py`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 50 MHz clock, 50% duty; both ports sample at its rising edge |
+| we | input | write enable; with we low no write word line rises |
+| wa0..wa3 | input | write address |
+| wd0..wd15 | input | write data |
+| re | input | read enable; with re low no read word line rises and rd holds |
+| ra0..ra3 | input | read address |
+| rd0..rd15 | output | read data, valid from the access time until the next read cycle |
+| vdd, vss | supply | 1.6 to 1.95 V and ground |
+
+| Timing, at the pins | Min | Max | Unit |
+|---|---|---|---|
+| Input setup to the rising clk edge | 0.3 | | ns |
+| Input hold after the rising clk edge | 0.6 | | ns |
+| Read access, rising clk to rd | | 5 | ns |
+
+The input registers run on a buffered copy of clk that lags the pin by 0.2 to 0.4 ns, so the
+input window sits mostly after the edge. A register on the same clk that drives these inputs
+must hold its old output for 0.6 ns, which usually means hold buffers in the driving logic.
+A read and a write to the same address in one cycle is outside the contract. While the latch
+is open at the start of a read, a bit that stays 1 dips low for 0.35 ns at typical (access bench, tt), until
+the read bitline has discharged (see the read cycles below), so rd must be sampled after the
+access time.
+
+## Operation
+
+At the rising edge of clk the 26 input registers capture both ports, and the decoders and
+write drivers settle behind them. `rf_ctrl` delays clk through a chain that outlasts register
+plus decode by at least 25% at every corner, and then raises the word-line enables. The write
+word line rises only with we, the read word line and the latch enable only with re. The read
+bitline is released from precharge just before the read word line rises. A stored 1
+discharges it through the two-transistor read stack, the skewed-inverter sense switches, and
+the transparent latch passes the bit to rd. The falling edge of clk closes the word lines and
+the latch, and precharge restarts only after the read word line has fallen.
+
+The bitcells, flops and latches power up in an unknown state, so every bench writes or presets
+what it reads. With clk stopped low every register and latch holds its state statically.
+
+## Results
+
+Figures are from the schematic and from the run `signoff run signoff/regfile.toml` of
+2026-12-25 (RUN_COMMIT), except where a row names another run. Corners are tt (1.8 V, 27 C),
+ss_cold (1.6 V, -40 C), ff_hot (1.95 V, 125 C), sf_cold (1.6 V, -40 C) and fs_hot (1.6 V,
+125 C).
+
+RESULTS_TABLE
+
+![Read cycles at typical](doc/read_cycle.png)
+
+The plot is made by `make plots` (`scripts/plot_read_cycle.py` on the access bench at tt).
+
+Rows of the specification still open are listed in `signoff/pending` with their figures and
+reasons, and CI prints that list. The March C- engine, the model, the OpenROAD flow and the
+drawn column are not built yet.
+
+## Sign-off
+
+The project needs the `signoff` command, which holds every figure to the specification's
+limits (`signoff/regfile.limits.toml`, a locked copy) and to the project's own rows in
+`signoff/regfile.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+Today the verdict is SIGNOFF OPEN: every failing row is on the pending list.
+
+## Getting started
+
+The machine needs ngspice, xschem, the sky130A PDK under `$PDK_ROOT` and `signoff`. Missing
+apt tools and the Python packages are installed by the commands below.
+
+```
+make pattern    # main job: the whole macro writes and reads its pattern at typical
+make test       # tests, netlists and the whole sign-off (what CI runs)
+```
+
+`make bench BENCH=access CORNER=ss_cold` runs one bench at one corner while working, and
+`make freeze` writes the schematic access time at typical into `sizing/reference.toml`.
+
+RUN_TIMES
+
+## Documents
+
+`doc/design_review.rst` lists the findings of the design review and what covers each one.
+`doc/failures.rst` keeps each design failure met so far, with its cause and fix.
