@@ -67,11 +67,52 @@ what it reads. With clk stopped low every register and latch holds its state sta
 ## Results
 
 Figures are from the schematic and from the run `signoff run signoff/regfile.toml` of
-2026-12-25 (RUN_COMMIT), except where a row names another run. Corners are tt (1.8 V, 27 C),
+2026-12-25 (commit fe96d13), except where a row names another run. Corners are tt (1.8 V, 27 C),
 ss_cold (1.6 V, -40 C), ff_hot (1.95 V, 125 C), sf_cold (1.6 V, -40 C) and fs_hot (1.6 V,
 125 C).
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| Pattern write and read, both ports at 50 MHz (bit errors) | 0 | 0 | all five corners |
+| Read access, clk to latched rd | at most 5 ns | 3.12 ns (1.86 ns at tt) | ss_cold, -40 C |
+| Read-bitline margin above the sense trip, 15 leaking cells | at least 200 mV | 1010 mV | ff_hot |
+| Hold noise margin at 1.6 V, mean of 30 mismatch samples | at least 180 mV | 531 mV | sf_cold |
+| Hold noise margin at 1.6 V, sigma (stretch) | at most 50 mV | 31.8 mV | sf_cold |
+| Hold noise margin, worst mean less 4 sigma | at least 180 mV | 403 mV | |
+| Word-line write margin at 1.6 V, mean of 30 mismatch samples | at least 200 mV | 588 mV | fs_hot |
+| Word-line write margin at 1.6 V, sigma (stretch) | at most 50 mV | 29.0 mV | fs_hot |
+| Word-line write margin, worst mean less 4 sigma | at least 200 mV | 472 mV | |
+| Power, both ports at 50 MHz on random data | at most 250 uW | 238.0 uW | tt |
+| Standby current (stretch) | at most 5 uA | 0.69 uA | ff_hot |
+| Input setup at the pins | at most 0.3 ns | -0.08 ns | ss_cold |
+| Input hold at the pins | at most 0.6 ns | 0.44 ns | sf_cold |
+| Precharge restart after the read word line falls | at least 0 | 0.30 ns | ff_hot |
+| Read enable over register plus decode delay | at least 1.25 | 1.63 | ff_hot |
+| Precharge release before the read word line rises | at least 0 | 0.17 ns | ff_hot |
+| Power run, wrong bits over all 16 addresses | 0 | 0 | tt |
+| Standby run, weak cells and wrong bits | 0 | 0 | ff_hot |
+
+The last seven rows are the project's own, in `signoff/regfile.toml`. The mismatch rows use
+fixed seeds. The read access and read-bitline rows are set on the extracted column, and they
+stand on the schematic column until it is drawn. These rows are not measured yet: the model's
+agreement with the transistors, the March C- coverage, bench and reset test, the flow's
+violations and slack, and the extracted access time against the frozen reference
+(1.863 ns at tt, in `sizing/reference.toml`).
+
+The power at tt splits as follows.
+
+| Group | Power (uW) |
+|---|---|
+| Control and clock buffer (`rf_ctrl`) | 49.7 |
+| Write drivers | 46.8 |
+| Precharge and sense | 41.4 |
+| Input registers (26 `rf_dff`) | 34.2 |
+| Decoders and word-line drivers | 33.9 |
+| Output latches | 27.9 |
+| Cells | 4.2 |
+| Total | 238.0 |
+
+Of the 0.69 uA standby current at ff_hot, the cells draw 0.43 uA and the periphery 0.26 uA.
 
 ![Read cycles at typical](doc/read_cycle.png)
 
@@ -101,7 +142,9 @@ make test       # tests, netlists and the whole sign-off (what CI runs)
 `make bench BENCH=access CORNER=ss_cold` runs one bench at one corner while working, and
 `make freeze` writes the schematic access time at typical into `sizing/reference.toml`.
 
-RUN_TIMES
+In the sign-off run above, each whole-macro run took, on one thread: pattern 224 to 250 s
+(229 s at ss_cold), power 421 s, leakage 127 s and the input-window bench 187 to 205 s. The
+whole `signoff run` took 782 s on 8 cores, and `.ci/run` in a fresh clone took CI_TIME.
 
 ## Documents
 
