@@ -45,10 +45,11 @@ array is typed out by `scripts/gen_array.py`.
 The input registers run on a buffered copy of clk that lags the pin by 0.2 to 0.4 ns, so the
 input window sits mostly after the edge. A register on the same clk that drives these inputs
 must hold its old output for 0.6 ns, which usually means hold buffers in the driving logic.
-A read and a write to the same address in one cycle is outside the contract. While the latch
-is open at the start of a read, a bit that stays 1 dips low for 0.35 ns at typical (access bench, tt), until
-the read bitline has discharged (see the read cycles below), so rd must be sampled after the
-access time.
+A read and a write to the same address in one cycle is outside the contract.
+
+While the latch is open at the start of a read, a bit that stays 1 dips low until the read
+bitline has discharged (0.35 ns in the access bench at tt, see the read cycles below), so rd
+must be sampled after the access time.
 
 ## Operation
 
@@ -144,7 +145,9 @@ make test       # tests, netlists and the whole sign-off (what CI runs)
 
 In the sign-off run above, each whole-macro run took, on one thread: pattern 224 to 250 s
 (229 s at ss_cold), power 421 s, leakage 127 s and the input-window bench 187 to 205 s. The
-whole `signoff run` took 782 s on 8 cores, and `.ci/run` in a fresh clone took CI_TIME.
+whole `signoff run` took 782 s on 8 cores. The whole `.ci/run`, with an empty HOME in a fresh
+clone of commit bb6d26d, passed in 808 s on 8 cores, with pattern at 226 to 243 s (227 s at
+ss_cold), power at 468 s and leakage at 169 s.
 
 ## Documents
 
