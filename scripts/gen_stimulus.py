@@ -68,14 +68,19 @@ def source_lines(cycles):
         points = pwl_points([r[pin] for r in rows], True)
         text = " ".join(f"{t:.2f}n {'{vdd}' if v else '0'}" for t, v in points)
         lines.append(f"vs_{pin} s_{pin} 0 pwl({text})")
+    lines.append(clock_line(len(cycles)))
+    return lines
+
+
+def clock_line(n_edges):
+    """clk source with n_edges rising edges, 50% duty."""
     clock = [(0.0, 0)]
-    for k in range(len(cycles)):
+    for k in range(n_edges):
         t = edge(k)
         clock += [(t - EDGE_NS / 2, 0), (t + EDGE_NS / 2, 1),
                   (t + PERIOD_NS / 2 - EDGE_NS / 2, 1), (t + PERIOD_NS / 2 + EDGE_NS / 2, 0)]
     text = " ".join(f"{t:.2f}n {'{vdd}' if v else '0'}" for t, v in clock)
-    lines.append(f"vs_clk s_clk 0 pwl({text})")
-    return lines
+    return f"vs_clk s_clk 0 pwl({text})"
 
 
 def read_checks(cycles, contents, sample_offsets_ns):
@@ -214,13 +219,17 @@ WINDOW_PUSH_OUT = 1.1   # clk to q may grow by 10% at most
 WINDOW_FLOPS = (("ra2", "hold", 1), ("ra3", "hold", 0), ("ra0", "setup", 1), ("ra1", "setup", 0))
 
 
+def check_window_test(quantity, value):
+    if quantity not in ("setup", "hold") or value not in (0, 1):
+        raise ValueError(f"no input-window test for {quantity!r} capturing {value!r}")
+
+
 def window_points(quantity, value, offsets):
     """PWL corners (time ns, level) of one pin of the input-window bench. Each offset takes two
     clk edges: a prep edge that captures the opposite value and a test edge. A setup pin
     moves to the test value offset ns before the test edge; a hold pin carries the test value
     from 5 ns after the prep edge and leaves it offset ns after the test edge."""
-    if quantity not in ("setup", "hold") or value not in (0, 1):
-        raise ValueError(f"no input-window test for {quantity!r} capturing {value!r}")
+    check_window_test(quantity, value)
     points = [(0.0, 1 - value)]
     for k, offset in enumerate(offsets):
         prep, test = edge(2 * k + 1), edge(2 * k + 2)
@@ -236,21 +245,20 @@ def window_points(quantity, value, offsets):
 def window_flop_lines(pin, quantity, value, offsets):
     """Measures of one flop: the offset at its pin, clk to q by the integral of q over a fixed
     span, the final level, a pass flag and the smallest offset from which every larger one passed."""
-    window_points(quantity, value, offsets)
-    bit = pin[-1]
-    q = f"v(ra_q{bit})"
+    check_window_test(quantity, value)
+    q = f"v(ra_q{pin[-1]})"
     lines = [f"* {pin}: {quantity}, captures {value}"]
-    edge_dir = "rise" if value else "fall"
-    leave_dir = "fall" if value else "rise"
+    tag = "rise" if value else "fall"
+    leave = "fall" if value else "rise"
     for k, offset in enumerate(offsets):
         test = edge(2 * k + 2)
         name = f"{pin}_k{k}"
         lines.append(f".meas tran clk_{name} when v(clk)='vdd/2' rise={2 * k + 3}")
         if quantity == "setup":
-            lines.append(f".meas tran d_{name} when v({pin})='vdd/2' {edge_dir}={k + 1}")
+            lines.append(f".meas tran d_{name} when v({pin})='vdd/2' {tag}={k + 1}")
             lines.append(f".meas tran off_{name} param='(clk_{name} - d_{name}) * 1e9'")
         else:
-            lines.append(f".meas tran d_{name} when v({pin})='vdd/2' {leave_dir}={k + 1}")
+            lines.append(f".meas tran d_{name} when v({pin})='vdd/2' {leave}={k + 1}")
             lines.append(f".meas tran off_{name} param='(d_{name} - clk_{name}) * 1e9'")
         span = f"from={test:.2f}n to={test + WINDOW_SPAN_NS:.2f}n"
         lines.append(f".meas tran area_{name} integ {q} {span}")
@@ -262,18 +270,18 @@ def window_flop_lines(pin, quantity, value, offsets):
         lines.append(f".meas tran cq_{name} param='({cross} - clk_{name}) * 1e9'")
         if quantity == "hold" and k == 0:
             # data set up 15 ns before the edge and held the largest offset: the nominal clk to q
-            lines.append(f".meas tran cq_nominal_{'rise' if value else 'fall'} param='cq_{name}'")
+            lines.append(f".meas tran cq_nominal_{tag} param='cq_{name}'")
         lines.append(f".meas tran end_{name} find {q} at={test + 10.0:.2f}n")
         right = f"end_{name} > vdd/2" if value else f"end_{name} < vdd/2"
         lines.append(f".meas tran pass_{name} param='({right}) * (cq_{name} <= "
-                     f"{WINDOW_PUSH_OUT} * cq_nominal_{'rise' if value else 'fall'})'")
+                     f"{WINDOW_PUSH_OUT} * cq_nominal_{tag})'")
         prev = f"ok_{pin}_k{k - 1} * " if k else ""
         lines.append(f".meas tran ok_{name} param='{prev}pass_{name}'")
     # smallest offset from which every larger one passed; 9 ns when even the largest failed
     figure = "9"
     for k in range(len(offsets)):
         figure = f"min({figure}, ok_{pin}_k{k} ? off_{pin}_k{k} : 9)"
-    lines.append(f".meas tran {quantity}_{'rise' if value else 'fall'}_ns param='{figure}'")
+    lines.append(f".meas tran {quantity}_{tag}_ns param='{figure}'")
     return lines
 
 
@@ -281,17 +289,12 @@ def inputs(offsets=WINDOW_OFFSETS_NS):
     """Input-window bench: setup and hold of the input flops, both polarities."""
     n_edges = 2 * len(offsets) + 1
     end = edge(n_edges - 1) + 10.5
-    lines = [f"* Generated by scripts/gen_stimulus.py (inputs); edit the script, not this file",
+    lines = ["* Generated by scripts/gen_stimulus.py (inputs); edit the script, not this file",
              "* offsets (ns, at the source): " + " ".join(f"{o:g}" for o in offsets)]
     for pin, quantity, value in WINDOW_FLOPS:
         text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in window_points(quantity, value, offsets))
         lines.append(f"vs_{pin} s_{pin} 0 pwl({text})")
-    clock = [(0.0, 0)]
-    for k in range(n_edges):
-        t = edge(k)
-        clock += [(t - EDGE_NS / 2, 0), (t + EDGE_NS / 2, 1),
-                  (t + PERIOD_NS / 2 - EDGE_NS / 2, 1), (t + PERIOD_NS / 2 + EDGE_NS / 2, 0)]
-    lines.append("vs_clk s_clk 0 pwl(" + " ".join(f"{t:.2f}n {'{vdd}' if v else '0'}" for t, v in clock) + ")")
+    lines.append(clock_line(n_edges))
     lines.append("vs_re s_re 0 {vdd}")
     lines.append(".save v(clk) " + " ".join(f"v({p}) v(ra_q{p[-1]})" for p, _, _ in WINDOW_FLOPS))
     for pin, quantity, value in WINDOW_FLOPS:
