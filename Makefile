@@ -7,8 +7,10 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAF_LAYOUTS := rf_bitcell rf_wdrv rf_rdsense rf_olatch
 
-.PHONY: all setup netlist generated groups pytest pattern bench signoff freeze plots test
+.PHONY: all setup netlist layout generated groups pytest pattern bench signoff freeze plots mc sizing test
 
 all: netlist
 
@@ -28,6 +30,19 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@test -s $@
+
+# layout: each leaf block alone, then the column that places them
+layout: build/layout/rf_column.gds
+
+build/layout/groups.tcl: sizing/groups.toml scripts/groups.py
+	$(PYTHON) scripts/groups.py tcl
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl build/layout/groups.tcl
+	@mkdir -p build/layout $(HOME)
+	BLOCK=$* $(MAGIC) layout/draw.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@
+
+build/layout/rf_column.gds: $(patsubst %,layout/%.tcl,$(LEAF_LAYOUTS))
 
 # regenerate the typed-out array and the seeded stimulus
 generated:
@@ -51,6 +66,18 @@ bench: netlist
 # freeze the schematic read access time at typical as the sizing reference
 freeze: netlist
 	$(PYTHON) scripts/freeze_reference.py
+
+# long mismatch run of the cell margins at the corners where each is worst (not in CI)
+MC_SAMPLES ?= 1000
+MC_CORNERS ?= sf_cold,fs_hot,ss_cold
+MC_CORES ?= 8
+mc: setup netlist
+	signoff sim signoff/regfile.toml hold write --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/signoff/mc
+	$(PYTHON) scripts/mc_summary.py build/signoff/mc --samples $(MC_SAMPLES) --out build/mc_summary.md
+
+# layout-aware sizing of the matched groups, twelve steps on the extracted column (not in CI)
+sizing: setup netlist layout
+	$(PYTHON) scripts/size_loop.py
 
 # datasheet plot of the read cycles at typical
 plots: setup netlist

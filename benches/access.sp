@@ -1,9 +1,11 @@
 * rf16x16 read access: clk to rd through one column, reads 0, then 1, 1 and 0
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/rf_loads.spice
+.include $ROOT/spice/rf_groups.spice
 .include $ROOT/spice/rf_dec4x16.spice
 .include $ROOT/spice/rf_column.spice
 .include $ROOT/benches/read_path.spice
+.include $ROOT/sizing/reference.spice
 
 * rows 7 and 12 hold 1, every other row 0
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd} v(xcol.xcell1.q)=0 v(xcol.xcell1.qb)={vdd}
@@ -25,7 +27,8 @@ vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
 
 .tran 0.1n 85n
 .save v(clk) v(rd) v(wl_en_r) v(rclk) v(pre_b) v(lat_en) v(xcol.rbl) v(xcol.sout)
-+ v(rwl7) v(rwl12) v(rwl15) v(ra_q1) v(xrdec.py1) v(xrdec.py3)
++ v(rwl7) v(rwl12) v(rwl15) v(ra_q1) v(xrdec.py0) v(xrdec.py1) v(xrdec.py3)
++ v(xrdec.xpx.a0b) v(xrdec.xpx.a1b)
 
 * clk to rd, last 50% crossing before the sense instant (falling clk)
 .meas tran edge1 when v(clk)='vdd/2' rise=2
@@ -38,6 +41,8 @@ vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
 .meas tran t_access_11_ns param='(rise11 - edge2) * 1e9'
 .meas tran t_access_10_ns param='(fall10 - edge3) * 1e9'
 .meas tran t_access_ns param='max(max(t_access_01_ns, t_access_11_ns), t_access_10_ns)'
+* against the frozen schematic reference at typical
+.meas tran ref_error_pct param='100 * abs(t_access_ns - t_reference_ns) / t_reference_ns'
 
 * stage delays of the 0 to 1 read
 .meas tran d_clk_wlen trig v(clk) val='vdd/2' rise=2 targ v(wl_en_r) val='vdd/2' rise=2
@@ -51,13 +56,37 @@ vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
 .meas tran t_sense_rd_ns param='d_sense_rd * 1e9'
 .meas tran t_clk_rclk_ns param='d_clk_rclk * 1e9'
 
-* register plus decode against the enable chain: the y predecoder of the read port has no
-* enable, so its new line marks when the address has settled (edges 2 and 3 change ra2, ra3)
-.meas tran d_clk_dec1 trig v(clk) val='vdd/2' rise=2 targ v(xrdec.py1) val='vdd/2' rise=1
-.meas tran d_clk_dec2 trig v(clk) val='vdd/2' rise=3 targ v(xrdec.py3) val='vdd/2' rise=1
-.meas tran d_clk_wlen3 trig v(clk) val='vdd/2' rise=3 targ v(wl_en_r) val='vdd/2' rise=3
-.meas tran t_clk_dec_ns param='max(d_clk_dec1, d_clk_dec2) * 1e9'
-.meas tran decode_guard param='min(d_clk_wlen, d_clk_wlen3) / max(d_clk_dec1, d_clk_dec2)'
+* register plus decode against the enable chain, a read at a time. The y predecoder has no
+* enable, so both its new line rising and its old line falling must beat wl_en_r; in the x
+* predecoder, which takes the enable, the address complements must settle first.
+* edge 2: row 3 to 7, py0 falls and py1 rises
+.meas tran d_wlen2 trig v(clk) val='vdd/2' rise=2 targ v(wl_en_r) val='vdd/2' rise=2
+.meas tran d_py1_up trig v(clk) val='vdd/2' rise=2 targ v(xrdec.py1) val='vdd/2' rise=1 td=24.9n
+.meas tran d_py0_down trig v(clk) val='vdd/2' rise=2 targ v(xrdec.py0) val='vdd/2' fall=1 td=24.9n
+* edge 3: row 7 to 12, py1 falls, py3 rises, a0 and a1 fall
+.meas tran d_wlen3 trig v(clk) val='vdd/2' rise=3 targ v(wl_en_r) val='vdd/2' rise=3
+.meas tran d_py3_up trig v(clk) val='vdd/2' rise=3 targ v(xrdec.py3) val='vdd/2' rise=1 td=44.9n
+.meas tran d_py1_down trig v(clk) val='vdd/2' rise=3 targ v(xrdec.py1) val='vdd/2' fall=1 td=44.9n
+.meas tran d_a0b_up trig v(clk) val='vdd/2' rise=3 targ v(xrdec.xpx.a0b) val='vdd/2' rise=1 td=44.9n
+.meas tran d_a1b_up trig v(clk) val='vdd/2' rise=3 targ v(xrdec.xpx.a1b) val='vdd/2' rise=1 td=44.9n
+* edge 4: row 12 to 15, a0 and a1 rise
+.meas tran d_wlen4 trig v(clk) val='vdd/2' rise=4 targ v(wl_en_r) val='vdd/2' rise=4
+.meas tran d_a0b_down trig v(clk) val='vdd/2' rise=4 targ v(xrdec.xpx.a0b) val='vdd/2' fall=1 td=64.9n
+.meas tran d_a1b_down trig v(clk) val='vdd/2' rise=4 targ v(xrdec.xpx.a1b) val='vdd/2' fall=1 td=64.9n
+.meas tran t_dec_rise_ns param='max(d_py1_up, max(d_py3_up, max(d_a0b_up, d_a1b_up))) * 1e9'
+.meas tran t_dec_fall_ns param='max(d_py0_down, max(d_py1_down, max(d_a0b_down, d_a1b_down))) * 1e9'
+.meas tran t_clk_dec_ns param='max(t_dec_rise_ns, t_dec_fall_ns)'
+.meas tran guard2 param='d_wlen2 / max(d_py1_up, d_py0_down)'
+.meas tran guard3 param='d_wlen3 / max(max(d_py3_up, d_py1_down), max(d_a0b_up, d_a1b_up))'
+.meas tran guard4 param='d_wlen4 / max(d_a0b_down, d_a1b_down)'
+.meas tran decode_guard param='min(guard2, min(guard3, guard4))'
+
+* final rd of each read, sampled at the end of its cycle: rows 3 and 15 hold 0, rows 7 and 12 hold 1
+.meas tran rd_row3 find v(rd) at=24.8n
+.meas tran rd_row7 find v(rd) at=44.8n
+.meas tran rd_row12 find v(rd) at=64.8n
+.meas tran rd_row15 find v(rd) at=84.8n
+.meas tran errors param='(rd_row3 > vdd/2 ? 1 : 0) + (rd_row7 < vdd/2 ? 1 : 0) + (rd_row12 < vdd/2 ? 1 : 0) + (rd_row15 > vdd/2 ? 1 : 0)'
 
 * precharge is released before the read word line starts to rise
 .meas tran pre_off when v(pre_b)='0.9 * vdd' rise=2

@@ -3,6 +3,7 @@
 * one offset, and a flop passes when q ends right with clk to q at most 10% over nominal
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/rf_loads.spice
+.include $ROOT/spice/rf_groups.spice
 .include $ROOT/spice/rf_dec4x16.spice
 .include $ROOT/spice/rf_column.spice
 .include $ROOT/benches/read_path.spice

@@ -1,34 +1,34 @@
 * Input drivers and rd loads shared by the whole-macro benches
-* Each pin is driven from its PWL source s_PIN by a kit buffer on the bench supply vb
+* Each pin is driven from its PWL source s_PIN by a kit buffer on the driver supply vdrv
 
 * input buffers
-xdrive_clk s_clk 0 0 vb vb clk sky130_fd_sc_hd__buf_2
-xdrive_we s_we 0 0 vb vb we sky130_fd_sc_hd__buf_2
-xdrive_wa0 s_wa0 0 0 vb vb wa0 sky130_fd_sc_hd__buf_2
-xdrive_wa1 s_wa1 0 0 vb vb wa1 sky130_fd_sc_hd__buf_2
-xdrive_wa2 s_wa2 0 0 vb vb wa2 sky130_fd_sc_hd__buf_2
-xdrive_wa3 s_wa3 0 0 vb vb wa3 sky130_fd_sc_hd__buf_2
-xdrive_wd0 s_wd0 0 0 vb vb wd0 sky130_fd_sc_hd__buf_2
-xdrive_wd1 s_wd1 0 0 vb vb wd1 sky130_fd_sc_hd__buf_2
-xdrive_wd2 s_wd2 0 0 vb vb wd2 sky130_fd_sc_hd__buf_2
-xdrive_wd3 s_wd3 0 0 vb vb wd3 sky130_fd_sc_hd__buf_2
-xdrive_wd4 s_wd4 0 0 vb vb wd4 sky130_fd_sc_hd__buf_2
-xdrive_wd5 s_wd5 0 0 vb vb wd5 sky130_fd_sc_hd__buf_2
-xdrive_wd6 s_wd6 0 0 vb vb wd6 sky130_fd_sc_hd__buf_2
-xdrive_wd7 s_wd7 0 0 vb vb wd7 sky130_fd_sc_hd__buf_2
-xdrive_wd8 s_wd8 0 0 vb vb wd8 sky130_fd_sc_hd__buf_2
-xdrive_wd9 s_wd9 0 0 vb vb wd9 sky130_fd_sc_hd__buf_2
-xdrive_wd10 s_wd10 0 0 vb vb wd10 sky130_fd_sc_hd__buf_2
-xdrive_wd11 s_wd11 0 0 vb vb wd11 sky130_fd_sc_hd__buf_2
-xdrive_wd12 s_wd12 0 0 vb vb wd12 sky130_fd_sc_hd__buf_2
-xdrive_wd13 s_wd13 0 0 vb vb wd13 sky130_fd_sc_hd__buf_2
-xdrive_wd14 s_wd14 0 0 vb vb wd14 sky130_fd_sc_hd__buf_2
-xdrive_wd15 s_wd15 0 0 vb vb wd15 sky130_fd_sc_hd__buf_2
-xdrive_re s_re 0 0 vb vb re sky130_fd_sc_hd__buf_2
-xdrive_ra0 s_ra0 0 0 vb vb ra0 sky130_fd_sc_hd__buf_2
-xdrive_ra1 s_ra1 0 0 vb vb ra1 sky130_fd_sc_hd__buf_2
-xdrive_ra2 s_ra2 0 0 vb vb ra2 sky130_fd_sc_hd__buf_2
-xdrive_ra3 s_ra3 0 0 vb vb ra3 sky130_fd_sc_hd__buf_2
+xdrive_clk s_clk 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+xdrive_we s_we 0 0 vdrv vdrv we sky130_fd_sc_hd__buf_2
+xdrive_wa0 s_wa0 0 0 vdrv vdrv wa0 sky130_fd_sc_hd__buf_2
+xdrive_wa1 s_wa1 0 0 vdrv vdrv wa1 sky130_fd_sc_hd__buf_2
+xdrive_wa2 s_wa2 0 0 vdrv vdrv wa2 sky130_fd_sc_hd__buf_2
+xdrive_wa3 s_wa3 0 0 vdrv vdrv wa3 sky130_fd_sc_hd__buf_2
+xdrive_wd0 s_wd0 0 0 vdrv vdrv wd0 sky130_fd_sc_hd__buf_2
+xdrive_wd1 s_wd1 0 0 vdrv vdrv wd1 sky130_fd_sc_hd__buf_2
+xdrive_wd2 s_wd2 0 0 vdrv vdrv wd2 sky130_fd_sc_hd__buf_2
+xdrive_wd3 s_wd3 0 0 vdrv vdrv wd3 sky130_fd_sc_hd__buf_2
+xdrive_wd4 s_wd4 0 0 vdrv vdrv wd4 sky130_fd_sc_hd__buf_2
+xdrive_wd5 s_wd5 0 0 vdrv vdrv wd5 sky130_fd_sc_hd__buf_2
+xdrive_wd6 s_wd6 0 0 vdrv vdrv wd6 sky130_fd_sc_hd__buf_2
+xdrive_wd7 s_wd7 0 0 vdrv vdrv wd7 sky130_fd_sc_hd__buf_2
+xdrive_wd8 s_wd8 0 0 vdrv vdrv wd8 sky130_fd_sc_hd__buf_2
+xdrive_wd9 s_wd9 0 0 vdrv vdrv wd9 sky130_fd_sc_hd__buf_2
+xdrive_wd10 s_wd10 0 0 vdrv vdrv wd10 sky130_fd_sc_hd__buf_2
+xdrive_wd11 s_wd11 0 0 vdrv vdrv wd11 sky130_fd_sc_hd__buf_2
+xdrive_wd12 s_wd12 0 0 vdrv vdrv wd12 sky130_fd_sc_hd__buf_2
+xdrive_wd13 s_wd13 0 0 vdrv vdrv wd13 sky130_fd_sc_hd__buf_2
+xdrive_wd14 s_wd14 0 0 vdrv vdrv wd14 sky130_fd_sc_hd__buf_2
+xdrive_wd15 s_wd15 0 0 vdrv vdrv wd15 sky130_fd_sc_hd__buf_2
+xdrive_re s_re 0 0 vdrv vdrv re sky130_fd_sc_hd__buf_2
+xdrive_ra0 s_ra0 0 0 vdrv vdrv ra0 sky130_fd_sc_hd__buf_2
+xdrive_ra1 s_ra1 0 0 vdrv vdrv ra1 sky130_fd_sc_hd__buf_2
+xdrive_ra2 s_ra2 0 0 vdrv vdrv ra2 sky130_fd_sc_hd__buf_2
+xdrive_ra3 s_ra3 0 0 vdrv vdrv ra3 sky130_fd_sc_hd__buf_2
 
 * each rd drives a kit flop input and 10 fF of route
 xload_0 0 rd0 0 0 vb vb load_q0 sky130_fd_sc_hd__dfxtp_1

@@ -9,6 +9,7 @@
 * supplies
 vdut vdd 0 {vdd}
 vbench vb 0 {vdd}
+vdrive vdrv 0 {vdd}
 
 xdut clk we wa0 wa1 wa2 wa3
 + wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15

@@ -1,6 +1,7 @@
 * rf16x16 read-bitline margin: row 15 holds 0 while the 15 other cells leak into rbl
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/rf_loads.spice
+.include $ROOT/spice/rf_groups.spice
 .include $ROOT/spice/rf_dec4x16.spice
 .include $ROOT/spice/rf_column.spice
 .include $ROOT/benches/read_path.spice
@@ -27,7 +28,7 @@ vs_ra3 s_ra3 0 {vdd}
 vtrip trip_in 0 0
 xtrip trip_in vdd trip_out vdd 0 rf_rdsense
 
-.save v(clk) v(xcol.rbl) v(trip_in) v(trip_out) v(vdd)
+.save v(lat_en) v(xcol.rbl) v(trip_in) v(trip_out) v(vdd)
 .control
 * vectors stay with their plot, so the values carried into the transient are strings
 dc vtrip 0 2.0 0.005
@@ -38,7 +39,8 @@ meas dc trip when v(trip_out)=$half fall=1
 let trip_mv = trip * 1000
 set trip_mv = "$&trip_mv"
 tran 0.1n 40n
-meas tran sense_instant when v(clk)=$half fall=2
+* the sense instant is where the latch closes on the second read
+meas tran sense_instant when v(lat_en)=$half fall=2
 meas tran rbl_sense find v(xcol.rbl) at=$&sense_instant
 let margin = rbl_sense * 1000 - $trip_mv
 echo "trip_mv = $trip_mv"

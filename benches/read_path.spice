@@ -45,6 +45,14 @@ xreg_wd13 idle rclk wd_q13 vdd 0 rf_dff
 xreg_wd14 idle rclk wd_q14 vdd 0 rf_dff
 xreg_wd15 idle rclk wd_q15 vdd 0 rf_dff
 
+* register outputs that reach the read path and the column
+xwire_re_q re_q 0 rf_wire_regq
+xwire_ra_q0 ra_q0 0 rf_wire_regq
+xwire_ra_q1 ra_q1 0 rf_wire_regq
+xwire_ra_q2 ra_q2 0 rf_wire_regq
+xwire_ra_q3 ra_q3 0 rf_wire_regq
+xwire_wd_q0 wd_q0 0 rf_wire_regq
+
 * decoders
 xwdec wa_q0 wa_q1 wa_q2 wa_q3 wl_en_w
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -59,11 +67,12 @@ xcol wd_q0 pre_b lat_en rd
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd vdd vdd vdd 0 rf_column
 
-* the 15 other columns: per row 30 write-access and 15 read-stack gates, one device each,
-* plus the row wires and the other 15 latches on lat_en
+* the 15 other columns: per row 30 write-access gates (0.7 um each) and 15 read-stack gates,
+* one device each, plus the row wires and the other 15 latches on lat_en
 .subckt other_columns wwl rwl vss
-xwrite vss wwl vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=18 ad='18*0.29' as='18*0.29' pd='2*(18+0.29)' ps='2*(18+0.29)'
-xread vss rwl vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=9.6 ad='9.6*0.29' as='9.6*0.29' pd='2*(9.6+0.29)' ps='2*(9.6+0.29)'
+xwrite vss wwl vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=21 ad='21*0.29' as='21*0.29' pd='2*(21+0.29)' ps='2*(21+0.29)'
+xread vss rwl vss vss sky130_fd_pr__nfet_01v8 l={read_stack_l} w='15*read_stack_w' ad='15*read_stack_w*0.29'
++ as='15*read_stack_w*0.29' pd='2*(15*read_stack_w+0.29)' ps='2*(15*read_stack_w+0.29)'
 xwire_wwl wwl vss rf_wire_row
 xwire_rwl rwl vss rf_wire_row
 .ends
@@ -83,8 +92,9 @@ xload12 wwl12 rwl12 0 other_columns
 xload13 wwl13 rwl13 0 other_columns
 xload14 wwl14 rwl14 0 other_columns
 xload15 wwl15 rwl15 0 other_columns
-* the 15 other precharge pairs, 2 x 1.0 um each, as one gate load
-xpre_load vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=30 ad='30*0.29' as='30*0.29' pd='2*(30+0.29)' ps='2*(30+0.29)'
+* the 15 other precharge pairs as one gate load
+xpre_load vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 l={precharge_l} w='30*precharge_w' ad='30*precharge_w*0.29'
++ as='30*precharge_w*0.29' pd='2*(30*precharge_w+0.29)' ps='2*(30*precharge_w+0.29)'
 xwire_pre_b pre_b 0 rf_wire_row
 xwire_lat_en lat_en 0 rf_wire_row
 .subckt other_latches lat_en vdd vss

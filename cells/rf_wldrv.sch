@@ -8,7 +8,7 @@ T {decode NAND2} 40 -640 0 0 0.4 0.4 {}
 T {pa (the enabled predecoder line, last to arrive) on the device next to the output} 40 -600 0 0 0.25 0.25 {}
 T {word-line driver} 520 -640 0 0 0.4 0.4 {}
 T {pfet off in standby (wl low): L=0.2 cuts its ff 125 C leakage ~500x for ~20% drive} 520 -600 0 0 0.25 0.25 {}
-T {load: 32 access gates 0.6/0.15 + 12.8 fF. NAND2 pfets: nb is high in standby, no drain bias, so L=0.15} 40 -60 0 0 0.25 0.25 {}
+T {load: 16 columns of gates (write: 32 access devices 0.7/0.15, read: 16 read stacks) and the row wire. NAND2 pfets: nb is high in standby, no drain bias, so L=0.15} 40 -60 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 880 -560 0 0 {name=p1 lab=pa}
 C {devices/iopin.sym} 880 -530 0 0 {name=p2 lab=pb}
 C {devices/iopin.sym} 880 -500 0 0 {name=p3 lab=wl}

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Freeze the schematic read access time at typical into sizing/reference.toml."""
+"""Freeze the schematic read access time at typical into sizing/reference.toml, and beside it
+sizing/reference.spice, which the access bench reads for its error against the reference."""
 import argparse
 import datetime
 import re
@@ -50,6 +51,12 @@ def reference_text(value, command, stamp, commit, dirty):
     )
 
 
+def spice_text(value):
+    return ("* Written by scripts/freeze_reference.py with sizing/reference.toml: the frozen schematic\n"
+            "* read access time at typical, in ns\n"
+            f".param t_reference_ns={value:.4f}\n")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "sizing" / "reference.toml"))
@@ -62,8 +69,10 @@ def main():
     value = parse_access(result.stdout)
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
     dirty = bool(git("status", "--porcelain", "cells", "spice", "benches", "sizing/groups.toml"))
-    Path(args.out).write_text(reference_text(value, COMMAND, stamp, git("rev-parse", "--short", "HEAD"), dirty))
-    print(f"freeze: t_access_ns = {value:.4f} written to {args.out}")
+    out = Path(args.out)
+    out.write_text(reference_text(value, COMMAND, stamp, git("rev-parse", "--short", "HEAD"), dirty))
+    out.with_suffix(".spice").write_text(spice_text(value))
+    print(f"freeze: t_access_ns = {value:.4f} written to {out} and {out.with_suffix('.spice')}")
 
 
 if __name__ == "__main__":

@@ -41,6 +41,34 @@ xreg_ra1 ra1 rclk ra_q1 vreg vss rf_dff
 xreg_ra2 ra2 rclk ra_q2 vreg vss rf_dff
 xreg_ra3 ra3 rclk ra_q3 vreg vss rf_dff
 
+* register outputs
+xwire_we_q we_q vss rf_wire_regq
+xwire_wa_q0 wa_q0 vss rf_wire_regq
+xwire_wa_q1 wa_q1 vss rf_wire_regq
+xwire_wa_q2 wa_q2 vss rf_wire_regq
+xwire_wa_q3 wa_q3 vss rf_wire_regq
+xwire_wd_q0 wd_q0 vss rf_wire_regq
+xwire_wd_q1 wd_q1 vss rf_wire_regq
+xwire_wd_q2 wd_q2 vss rf_wire_regq
+xwire_wd_q3 wd_q3 vss rf_wire_regq
+xwire_wd_q4 wd_q4 vss rf_wire_regq
+xwire_wd_q5 wd_q5 vss rf_wire_regq
+xwire_wd_q6 wd_q6 vss rf_wire_regq
+xwire_wd_q7 wd_q7 vss rf_wire_regq
+xwire_wd_q8 wd_q8 vss rf_wire_regq
+xwire_wd_q9 wd_q9 vss rf_wire_regq
+xwire_wd_q10 wd_q10 vss rf_wire_regq
+xwire_wd_q11 wd_q11 vss rf_wire_regq
+xwire_wd_q12 wd_q12 vss rf_wire_regq
+xwire_wd_q13 wd_q13 vss rf_wire_regq
+xwire_wd_q14 wd_q14 vss rf_wire_regq
+xwire_wd_q15 wd_q15 vss rf_wire_regq
+xwire_re_q re_q vss rf_wire_regq
+xwire_ra_q0 ra_q0 vss rf_wire_regq
+xwire_ra_q1 ra_q1 vss rf_wire_regq
+xwire_ra_q2 ra_q2 vss rf_wire_regq
+xwire_ra_q3 ra_q3 vss rf_wire_regq
+
 * decoders
 xwdec wa_q0 wa_q1 wa_q2 wa_q3 wl_en_w
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15

@@ -4,6 +4,15 @@
 xpx a0 a1 en px0 px1 px2 px3 vdd vss rf_predec
 * predecoder y
 xpy a2 a3 vdd py0 py1 py2 py3 vdd vss rf_predec
+* predecoded lines
+xwire_px0 px0 vss rf_wire_predec
+xwire_px1 px1 vss rf_wire_predec
+xwire_px2 px2 vss rf_wire_predec
+xwire_px3 px3 vss rf_wire_predec
+xwire_py0 py0 vss rf_wire_predec
+xwire_py1 py1 vss rf_wire_predec
+xwire_py2 py2 vss rf_wire_predec
+xwire_py3 py3 vss rf_wire_predec
 * word-line drivers
 xwl0 px0 py0 wl0 vdd vss rf_wldrv
 xwl1 px1 py0 wl1 vdd vss rf_wldrv

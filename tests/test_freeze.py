@@ -38,3 +38,7 @@ def test_the_typical_temperature_is_taken_in_either_order():
 def test_missing_garbled_or_wrong_unit_fails(text):
     with pytest.raises(ValueError):
         freeze.parse_access(text)
+
+
+def test_bench_file_carries_the_same_value():
+    assert ".param t_reference_ns=1.8358\n" in freeze.spice_text(1.8358)

@@ -80,3 +80,19 @@ def test_garbled_table_is_refused(tmp_path):
     path.write_text('[read_stack]\ncell = "rf_bitcell"\nw = 0.63\n')
     with pytest.raises(ValueError, match="no l"):
         groups.load_table(path)
+
+
+def test_bench_parameters_follow_the_table(tmp_path, cells):
+    table = groups.load_table(write_table(tmp_path, "0.84"))
+    params = tmp_path / "rf_groups.spice"
+    assert any("rf_groups.spice" in p for p in groups.check(table, cells, params))
+    groups.apply(table, cells, params)
+    assert groups.check(table, cells, params) == []
+    assert ".param read_stack_w=0.84 read_stack_l=0.15" in params.read_text()
+    params.write_text(params.read_text().replace("0.84", "0.63"))
+    assert len(groups.check(table, cells, params)) == 1
+
+
+def test_layout_widths_follow_the_table(tmp_path):
+    text = groups.tcl_text(groups.load_table(write_table(tmp_path, "0.91")))
+    assert "set read_stack_w 0.91\n" in text and "set read_stack_l 0.15\n" in text

@@ -72,6 +72,20 @@ def test_power_touches_every_address_once_per_port():
     assert len(set(re.findall(r"\.ic v\((\S+?)\.qb?\)", text))) == gs.WORDS * gs.BITS
 
 
+def test_power_inputs_change_at_most_once_a_cycle():
+    text = gs.power()
+    for match in re.finditer(r"^vs_(\w+) s_\w+ 0 pwl\((.*)\)$", text, re.M):
+        if match.group(1) == "clk":
+            continue
+        tokens = match.group(2).split()
+        times = [float(tokens[i][:-1]) for i in range(0, len(tokens), 2)]
+        # a change is a pair of corners one edge apart, so a cycle holds at most two corners
+        for k in range(gs.WORDS):
+            start = gs.edge(k) - gs.PERIOD_NS
+            inside = [t for t in times[1:] if start <= t < start + gs.PERIOD_NS]
+            assert len(inside) <= 2, (match.group(1), k, inside)
+
+
 def _power_cycles():
     """Recover the cycles from the PWL levels at each edge."""
     text = gs.power()

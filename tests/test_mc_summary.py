@@ -1,0 +1,52 @@
+"""Tests of the long mismatch run's summary."""
+import pytest
+
+import mc_summary as mc
+
+
+def make_run(tmp_path, bench, corner, values, log="run.log"):
+    for k, value in enumerate(values, start=1):
+        folder = tmp_path / "spec" / bench / f"{corner}_vdd_1.6_sample_{k}"
+        folder.mkdir(parents=True)
+        (folder / log).write_text(f"ngspice noise\n{mc.FIGURES[bench]} = {value}\n")
+    return tmp_path
+
+
+def test_known_statistics(tmp_path):
+    make_run(tmp_path, "write", "sf_cold", [500, 520, 480, 510, 490])
+    values = mc.collect(tmp_path, "write", 5)["sf_cold"]
+    s = mc.summary(values)
+    assert s["mean"] == pytest.approx(500.0)
+    assert s["sigma"] == pytest.approx(15.811, abs=1e-3)
+    assert s["lowest"] == 480
+    assert s["m4sigma"] == pytest.approx(500 - 4 * 15.811, abs=1e-2)
+    assert s["lowest_sigmas"] == pytest.approx(-20 / 15.811, abs=1e-3)
+
+
+def test_samples_come_back_in_sample_order_and_hold_reads_its_post_log(tmp_path):
+    make_run(tmp_path, "hold", "ss_cold", [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12], log="post.log")
+    assert mc.collect(tmp_path, "hold", 12)["ss_cold"] == list(range(1, 13))
+
+
+def test_gaussian_lowest_of_a_thousand_is_near_minus_3_2_sigma():
+    assert mc.expected_lowest_sigmas(1000) == pytest.approx(-3.24, abs=0.03)
+    assert mc.expected_lowest_sigmas(30) == pytest.approx(-2.04, abs=0.03)
+
+
+def test_a_missing_sample_fails(tmp_path):
+    make_run(tmp_path, "write", "fs_hot", [500, 510, 520])
+    with pytest.raises(ValueError, match="missing"):
+        mc.collect(tmp_path, "write", 4)
+
+
+@pytest.mark.parametrize("text", ["wl_margin_mv = nan\n", "wl_margin_mv = fast\n", "nothing printed\n"])
+def test_a_garbled_figure_fails(tmp_path, text):
+    make_run(tmp_path, "write", "fs_hot", [500])
+    (tmp_path / "spec" / "write" / "fs_hot_vdd_1.6_sample_1" / "run.log").write_text(text)
+    with pytest.raises(ValueError):
+        mc.collect(tmp_path, "write", 1)
+
+
+def test_no_runs_fail(tmp_path):
+    with pytest.raises(ValueError):
+        mc.collect(tmp_path, "hold", 10)
