@@ -16,7 +16,7 @@ all: netlist
 
 # tools from apt where they are missing, Python packages from requirements.txt
 setup:
-	@missing=""; for tool in ngspice xschem; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	@missing=""; for tool in ngspice xschem magic; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
 	if [ -n "$$missing" ]; then apt-get update -q && apt-get install -y -q $$missing; fi
 	@command -v signoff >/dev/null || { echo "signoff is not installed, and nothing here can be signed off without it" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
@@ -32,7 +32,7 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@
 
 # layout: each leaf block alone, then the column that places them
-layout: build/layout/rf_column.gds
+layout: $(patsubst %,build/layout/%.gds,$(LEAF_LAYOUTS)) build/layout/rf_column.gds
 
 build/layout/groups.tcl: sizing/groups.toml scripts/groups.py
 	$(PYTHON) scripts/groups.py tcl
@@ -84,8 +84,8 @@ plots: setup netlist
 	signoff sim signoff/regfile.toml access --corner tt
 	$(PYTHON) scripts/plot_read_cycle.py
 
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: setup groups pytest netlist signoff
+test: setup groups pytest netlist layout signoff

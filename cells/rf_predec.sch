@@ -11,6 +11,7 @@ T {y1: a1 a0 = 01 and en} 1200 -560 0 0 0.4 0.4 {}
 T {y2: a1 a0 = 10 and en} 1840 -560 0 0 0.4 0.4 {}
 T {y3: a1 a0 = 11 and en} 2480 -560 0 0 0.4 0.4 {}
 T {pfets at L=0.2: at ff 1.95 V 125 C the 0.15 pfet leaks ~0.2 uA/um, the 0.2 one under 1 nA/um} 40 -60 0 0 0.25 0.25 {}
+T {output nfets 1.68: the old line must fall before wl_en rises, through 4 decode gates and 46 um of wire} 40 -30 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 3220 -560 0 0 {name=p1 lab=a0}
 C {devices/iopin.sym} 3220 -530 0 0 {name=p2 lab=a1}
 C {devices/iopin.sym} 3220 -500 0 0 {name=p3 lab=en}
@@ -187,7 +188,7 @@ C {devices/lab_pin.sym} 1020 -450 0 0 {name=l43 lab=y0}
 C {devices/lab_pin.sym} 1020 -480 0 1 {name=l44 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -360 0 0 {name=M12
 L=0.15
-W=1.26
+W=1.68
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -307,7 +308,7 @@ C {devices/lab_pin.sym} 1660 -450 0 0 {name=l75 lab=y1}
 C {devices/lab_pin.sym} 1660 -480 0 1 {name=l76 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 -360 0 0 {name=M20
 L=0.15
-W=1.26
+W=1.68
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -427,7 +428,7 @@ C {devices/lab_pin.sym} 2300 -450 0 0 {name=l107 lab=y2}
 C {devices/lab_pin.sym} 2300 -480 0 1 {name=l108 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2280 -360 0 0 {name=M28
 L=0.15
-W=1.26
+W=1.68
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -547,7 +548,7 @@ C {devices/lab_pin.sym} 2940 -450 0 0 {name=l139 lab=y3}
 C {devices/lab_pin.sym} 2940 -480 0 1 {name=l140 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2920 -360 0 0 {name=M36
 L=0.15
-W=1.26
+W=1.68
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0

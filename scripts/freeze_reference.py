@@ -11,18 +11,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 COMMAND = ["signoff", "sim", "signoff/regfile.toml", "access", "--corner", "tt"]
 # signoff prints one line per run; the line of the corner's own temperature has no "temp="
-RUN_LINE = re.compile(r"^access tt: (.*)$", re.M)
+RUN = "access tt"
 FIGURE = re.compile(r"(?:^|, )t_access_ns=([^,\s]+)")
 
 
-def parse_access(text):
-    """t_access_ns of the run at the typical corner's own temperature, in ns."""
-    lines = RUN_LINE.findall(text)
+def parse_access(text, run=RUN):
+    """t_access_ns of the run whose line starts 'RUN:' (by default the typical corner at its own
+    temperature), in ns."""
+    lines = re.findall(rf"^{re.escape(run)}: (.*)$", text, re.M)
     if len(lines) != 1:
-        raise ValueError(f"expected one 'access tt:' line in the run's output, found {len(lines)}")
+        raise ValueError(f"expected one '{run}:' line in the run's output, found {len(lines)}")
     values = FIGURE.findall(lines[0])
     if len(values) != 1:
-        raise ValueError("the 'access tt:' line holds no single t_access_ns")
+        raise ValueError(f"the '{run}:' line holds no single t_access_ns")
     try:
         value = float(values[0])
     except ValueError:

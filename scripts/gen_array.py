@@ -34,10 +34,6 @@ def column():
     lines += ["* sense and output latch",
               "xsense rbl pre_b sout vrs vss rf_rdsense",
               "xlatch sout lat_en rd vlat vss rf_olatch",
-              "* bitline wires",
-              "xwire_wbl wbl vss rf_wire_column",
-              "xwire_wblb wblb vss rf_wire_column",
-              "xwire_rbl rbl vss rf_wire_column",
               ".ends", ""]
     return "\n".join(wrap(line) if line else line for line in lines)
 
@@ -48,14 +44,10 @@ def array():
              f".subckt rf_array {word_lines} {names('d', COLUMNS)} pre_b lat_en {names('rd', COLUMNS)}"
              " vcell vwd vrs vlat vss",
              "* columns"]
+    # the row wires lie inside the drawn columns, whose extraction holds them
     lines += [f"xcol{c} d{c} pre_b lat_en rd{c} {word_lines} vcell vwd vrs vlat vss rf_column"
               for c in range(COLUMNS)]
-    lines.append("* row wires")
-    lines += [f"xwire_wwl{r} wwl{r} vss rf_wire_row" for r in range(ROWS)]
-    lines += [f"xwire_rwl{r} rwl{r} vss rf_wire_row" for r in range(ROWS)]
-    lines += ["xwire_pre_b pre_b vss rf_wire_row",
-              "xwire_lat_en lat_en vss rf_wire_row",
-              ".ends", ""]
+    lines += [".ends", ""]
     return "\n".join(wrap(line) if line else line for line in lines)
 
 

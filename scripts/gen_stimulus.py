@@ -15,9 +15,11 @@ WORDS = 16
 ADDRESS_BITS = 4
 PATTERN_SEED = 0
 POWER_SEED = 2026
-# the pattern bench drives rf16x16, the power and leakage benches rf16x16_core
-WRAPPED_CELL = "xdut.xcore.xarray.xcol{column}.xcell{row}"
-CORE_CELL = "xdut.xarray.xcol{column}.xcell{row}"
+# the pattern bench drives rf16x16, the power and leakage benches rf16x16_core. The column is
+# simulated from its flat extraction, where the net q of cell 5 is xcell5_q inside the column;
+# signoff maps such names only in the deck itself, not in an included file like these.
+WRAPPED_CELL = "xdut.xcore.xarray.xcol{column}.xcell{row}_"
+CORE_CELL = "xdut.xarray.xcol{column}.xcell{row}_"
 
 PINS = (["we"] + [f"wa{i}" for i in range(ADDRESS_BITS)] + [f"wd{i}" for i in range(BITS)]
         + ["re"] + [f"ra{i}" for i in range(ADDRESS_BITS)])
@@ -117,10 +119,10 @@ def check_lines(checks, final_words, end_ns, cell):
         for bit in range(BITS):
             node = cell.format(column=bit, row=row)
             name = f"cell_r{row}_b{bit}"
-            lines.append(f".save v({node}.q) v({node}.qb)")
+            lines.append(f".save v({node}q) v({node}qb)")
             # ngspice allows at most 99 par() calls, so q and qb are measured apart
-            lines.append(f".meas tran q_{name} find v({node}.q) at={end_ns:.2f}n")
-            lines.append(f".meas tran qb_{name} find v({node}.qb) at={end_ns:.2f}n")
+            lines.append(f".meas tran q_{name} find v({node}q) at={end_ns:.2f}n")
+            lines.append(f".meas tran qb_{name} find v({node}qb) at={end_ns:.2f}n")
             lines.append(f".meas tran {name} param='q_{name} - qb_{name}'")
             names.append((name, (word >> bit) & 1))
     lines.append("* a bit is wrong when it sits on the wrong side of vdd/2 (cells: of zero)")
@@ -143,7 +145,7 @@ def preset_lines(contents, cell):
         for bit in range(BITS):
             node = cell.format(column=bit, row=row)
             high, low = ("q", "qb") if (word >> bit) & 1 else ("qb", "q")
-            lines.append(f".ic v({node}.{high})={{vdd}} v({node}.{low})=0")
+            lines.append(f".ic v({node}{high})={{vdd}} v({node}{low})=0")
     return lines
 
 

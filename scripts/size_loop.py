@@ -25,6 +25,8 @@ STEPS = 12
 # access times closer than this are a tie, which the smaller area breaks
 TIE_NS = 0.001
 GDS = Path("build/layout/rf_column.gds")
+# the typical corner alone, at its own temperature, on one core
+ACCESS_RUN = "access tt temp=27.0"
 COPY_EXCLUDES = ("build", ".git", "__pycache__", ".pytest_cache")
 
 
@@ -137,7 +139,7 @@ class Workers:
                 if done.returncode != 0:
                     raise RuntimeError(f"{target.name}: {' '.join(command)} exited with {done.returncode}, see {log}")
                 output = done.stdout
-        return freeze_reference.parse_access(output), gds_area_um2(target / GDS)
+        return freeze_reference.parse_access(output, ACCESS_RUN), gds_area_um2(target / GDS)
 
     def evaluate_many(self, candidates):
         results = []

@@ -42,3 +42,10 @@ def test_missing_garbled_or_wrong_unit_fails(text):
 
 def test_bench_file_carries_the_same_value():
     assert ".param t_reference_ns=1.8358\n" in freeze.spice_text(1.8358)
+
+
+def test_a_named_run_is_read_and_others_are_not():
+    text = RUN + "access tt temp=27.0: t_access_ns=2.1026\n"
+    assert freeze.parse_access(text, "access tt temp=27.0") == pytest.approx(2.1026)
+    with pytest.raises(ValueError):
+        freeze.parse_access(RUN, "access tt temp=27.0")

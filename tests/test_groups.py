@@ -95,4 +95,6 @@ def test_bench_parameters_follow_the_table(tmp_path, cells):
 
 def test_layout_widths_follow_the_table(tmp_path):
     text = groups.tcl_text(groups.load_table(write_table(tmp_path, "0.91")))
-    assert "set read_stack_w 0.91\n" in text and "set read_stack_l 0.15\n" in text
+    assert "set read_stack_w 0.910\n" in text and "set read_stack_l 0.150\n" in text
+    whole = groups.load_table(write_table(tmp_path, "1.12").parent / "groups.toml")
+    assert "set read_stack_w 1.120\n" in groups.tcl_text(whole)

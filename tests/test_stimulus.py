@@ -69,7 +69,7 @@ def test_power_touches_every_address_once_per_port():
         writes.append(wa)
         reads.append(ra)
     assert sorted(writes) == list(range(gs.WORDS)) == sorted(reads)
-    assert len(set(re.findall(r"\.ic v\((\S+?)\.qb?\)", text))) == gs.WORDS * gs.BITS
+    assert len(set(re.findall(r"\.ic v\((\S+?)_qb?\)", text))) == gs.WORDS * gs.BITS
 
 
 def test_power_inputs_change_at_most_once_a_cycle():
