@@ -138,8 +138,6 @@ proc rf_bitcell {} {
     cut viali 2.2 [expr {$yn + 0.275}] 0.17
 
     # q strip on met1 to gate B and on to M8
-    # M8 takes q from the far end of this strip on its own contact, so that a
-    # fault patch can move it onto qb without touching the core.
     rect poly [expr {$m8_x - 0.135}] [expr {$yn + 0.11}] [expr {$m8_x + 0.135}] [expr {$yn + 0.44}]
     cut polycont $m8_x [expr {$yn + 0.275}] 0.17
     rect locali [expr {$m8_x - 0.165}] [expr {$yn + 0.19}] [expr {$m8_x + 0.165}] [expr {$yn + 0.36}]
