@@ -6,7 +6,7 @@ S {}
 E {}
 T {input buffer: d loads one small inverter} 40 -640 0 0 0.4 0.4 {}
 T {output drivers: wbl = d, wblb = not d} 560 -640 0 0 0.4 0.4 {}
-T {the pull-downs write the cell; the pull-ups only restore, L=0.2 for leakage} 560 -600 0 0 0.25 0.25 {}
+T {the pull-downs write the cell; the pull-ups only restore the bitline within the cycle, so 1.0 um, L=0.2 for leakage} 560 -600 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 1160 -560 0 0 {name=p1 lab=d}
 C {devices/iopin.sym} 1160 -530 0 0 {name=p2 lab=wbl}
 C {devices/iopin.sym} 1160 -500 0 0 {name=p3 lab=wblb}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 320 -330 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 -360 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 620 -480 0 0 {name=M5
 L=0.2
-W=3.0
+W=1.0
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 640 -330 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 640 -360 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 860 -480 0 0 {name=M7
 L=0.2
-W=3.0
+W=1.0
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0

@@ -50,7 +50,8 @@ work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the wh
      - Minimum write access devices gave a write-margin sigma near 60 mV, so the 4-sigma goal
        passed on some seeds only.
      - Write access at least 0.6 um wide; targets of 500 mV mean and 45 mV sigma.
-     - Write row at every corner with 30 samples. The 300-sample run at sf_cold is later work.
+     - Write row at every corner with 30 samples, and the 1000-sample ``make mc`` run at
+       sf_cold, fs_hot and ss_cold (README, mismatch record).
    * - DR6
      - major
      - The largest square of the larger lobe overstates the hold margin under mismatch.
@@ -103,7 +104,9 @@ work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the wh
      - note
      - A configuration of kind analog cannot include the locked limits.
      - The drawn column gets its own analog configuration.
-     - Later work, once the column is drawn (pending ``column-layout``).
+     - ``signoff/column.toml`` (DRC, LVS, extraction and the rows ``column_read`` and
+       ``column_errors`` at tt, ss_cold and ff_hot), and the column's layout key in
+       ``signoff/regfile.toml``, so that the locked rows run on its extraction.
    * - SR1
      - major
      - The pattern bench read row A only after both writes, expecting the value it held before
@@ -123,7 +126,8 @@ work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the wh
      - Setup and hold are given in the datasheet's port table; whole-macro benches drive each
        input valid only inside that window and its inverse outside it.
      - Input-window bench ``inputs`` with own rows ``input_setup`` and ``input_hold`` at every
-       corner; the pattern, power and leakage benches drive inputs only inside the window.
+       corner; the pattern and leakage benches drive inputs only inside the window (the power
+       bench changes them once a cycle, see RV3).
        Constraining the March C- engine's outputs with the same figures is later work (pending
        ``flow``).
    * - SR4
@@ -131,3 +135,65 @@ work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the wh
      - Nothing selects between the March C- engine and the normal users of the ports.
      - The input multiplexer goes into the March C- engine with a test-mode input.
      - Later work (pending ``bist``).
+
+The first landed circuit was then read again as a designer reads it, with two extra access
+runs (ff_hot at 125 C, sf_cold at -40 C). No fault that makes the macro fail was found. The
+findings below are figures that read better than the circuit is and measurement details.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV1
+     - major
+     - ``decode_guard`` timed only the new predecoded line rising. The old line fell later, so
+       the true guard was 1.48 at ff_hot against 1.63 printed.
+     - The denominator is the later of the new line rising and the old line falling in the
+       y predecoder, and of the address complements in the x predecoder, which takes the
+       enable. The predecoder's output nfets were widened to keep the guard above 1.25 with
+       the new wire loads (doc/failures.rst).
+     - Own row ``decode_guard`` at every corner. The access bench reads rows 3, 7, 12 and 15,
+       and the worst case printed is the old ``py1`` line falling (edge 3).
+   * - RV2
+     - major
+     - The write bench flipped only q from 1 to 0, so a weak qb side was never seen.
+     - Both directions are swept on the same mismatch sample, and the smaller is printed as
+       ``write.wl_margin_mv``.
+     - Rows ``write_margin_mean`` and ``write_margin_sigma`` at every corner, and ``make mc``.
+   * - RV3
+     - minor
+     - The power stimulus toggled each input about 1.5 times a cycle, and the charge into the
+       register inputs was drawn from the bench supply.
+     - The power bench changes each input at most once a cycle, at mid-cycle. The power drawn
+       through the input pins is printed apart (``power.p_pins_uw``), as the input drivers'
+       supply less that of an unloaded twin set of drivers.
+     - Row ``power`` and own row ``power_readback`` at tt, and the test
+       ``test_power_inputs_change_at_most_once_a_cycle``.
+   * - RV4
+     - minor
+     - The access bench checked timing, not data, and the read-bitline bench took the sense
+       instant at ``clk`` falling, about 0.2 ns before the latch closes.
+     - Wrong final ``rd`` values are counted as ``access.errors``. The sense instant is
+       ``lat_en`` falling through half supply.
+     - Own row ``access_errors`` at every corner, and row ``rbl_margin``.
+   * - RV5
+     - minor
+     - Stale and missing loads: 18 um of write-access gate on the other columns where the cell
+       has 21 um, no wire load on the predecoded lines and register outputs, and 0.2 fF/um at
+       the low end for met1.
+     - The other columns' loads follow the cell and the group table (``spice/rf_groups.spice``).
+       The predecoded lines and register outputs have wire loads. After the column was drawn,
+       the per-um capacitance of the wires still estimated became the extracted word line's
+       (0.25 fF/um) and their lengths follow the drawn pitch.
+     - The access and pattern benches, with the changes recorded in the README.
+   * - RV6
+     - note
+     - ``rd`` dips for about 0.35 ns during a 1 after 1 read while the latch is open.
+     - None within the specification. A glitch-free output, with the latch opened by a
+       replica bitline, is a later mode.
+     - Later work. The README describes the dip.

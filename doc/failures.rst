@@ -77,3 +77,47 @@ that length. Moving every PMOS of the cell, the latch and the periphery to L = 0
 a few percent of drive) brought the standby current to 0.67 uA. The sense inverter's trip fell
 with the weaker pull-up, from near 0.6 vdd to 0.47 vdd; its pull-up was widened to 1.5 um and
 the read-bitline margin at ff_hot stays at 1010 mV against 200 mV.
+
+Decode guard thinner than printed
+---------------------------------
+The access bench timed only the new predecoded line rising. Timing the old line falling as
+well, and the address complements of the enabled predecoder, brought ``decode_guard`` at tt
+from 1.54 to 1.39, and the wire loads added for the predecoded lines and register outputs
+(first at 0.2 fF/um, then at the extracted 0.25 fF/um) brought it to 1.28 at tt and ff_hot,
+2% above its row. The old ``py`` line falling is the slowest path. The predecoder's output
+nfets were widened from 1.26 to 1.68 um, which gives 1.30 at tt and ff_hot.
+
+Layout widths that never changed
+--------------------------------
+The first layout runs at the minimum and maximum group widths quietly drew the nominal
+widths. The draw script took the widths file from an environment variable named ``GROUPS``,
+which bash keeps for the user's group list and silently refuses to set. The variable is now
+``GROUP_WIDTHS``. The same runs met a second trap: the widths file wrote a whole-number
+width as ``1``, and Tcl divided it as an integer (``1 / 2`` is 0), which misplaced the
+precharge pair. Widths are now always written with a decimal point.
+
+Column script that wrote the wrong cell
+---------------------------------------
+The first column run wrote no ``rf_column.gds`` and overwrote ``rf_olatch.gds`` instead.
+The column script looped over the leaf scripts with a variable named ``block``, the same name
+that the draw script used for the cell to write. The draw script now keeps its cell in
+``draw_block``. That run also showed that Magic does not report an error inside a sourced
+script: the draw script now catches it, prints it and exits non-zero. A third error came
+from ``findlabel`` after ``load``, which fails with "the box is not in the same coordinate
+system as the window" because the box still belongs to the previous cell, so the box is
+reset after each load.
+
+Implant notch between the sense block and the latch
+----------------------------------------------------
+With the latch stacked on the sense block, two p implant areas of different blocks came
+within 0.38 um. Magic fills such a gap in the parent cell and leaves a notch that the
+KLayout deck reports as psdm.2. The latch's bottom substrate tap was moved up 0.05 um.
+
+Cell states lost on the extracted column
+----------------------------------------
+The first pattern run on the extracted column stopped with "no such vector as
+v(xdut.xcore.xarray.xcol0.xcell5.q)". The extraction is flat, so that node is the net
+``xcell5_q`` inside the column. signoff maps schematic names to the flat ones in a deck's own
+lines, but not in a file that the deck includes, and the preset and checks of the whole-macro
+benches come from generated files. A preset on an unknown node would have started every cell
+near its metastable point. The stimulus generator now writes the flat names.

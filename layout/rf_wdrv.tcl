@@ -96,6 +96,7 @@ proc rf_wdrv {} {
     set driver_n [expr {$wbl_x + $nfet_strip}]
     set driver_p [expr {$wbl_x + 2 * $finger}]
     set inverter 2.39
+    set pull_w 0.5                                   ;# pull-up finger, two make the 1.0 um
 
     # y places
     set inv_n_w 0.84
@@ -134,7 +135,7 @@ proc rf_wdrv {} {
         mos sky130_fd_pr__nfet_01v8 $pull_down [expr {$driver_n + $dx}] \
             [expr {$n_top - $driver_w / 2.0}] w $driver_w l $driver_l topc 1 botc 0
         mos sky130_fd_pr__pfet_01v8 $pull_up [expr {$driver_p + $dx}] \
-            [expr {$p_bottom + 0.75}] w 1.5 l 0.2 nf 2
+            [expr {$p_bottom + $pull_w / 2.0}] w $pull_w l 0.2 nf 2
         mos sky130_fd_pr__nfet_01v8 $inv_n [expr {$inverter + $dx}] \
             [expr {$n_top - $inv_n_w / 2.0}] w $inv_n_w l 0.15 topc 1 botc 0
         mos sky130_fd_pr__pfet_01v8 $inv_p [expr {$inverter + $dx}] \
@@ -162,12 +163,12 @@ proc rf_wdrv {} {
         # sources to the rails
         rect m1 [expr {$xn + $nfet_strip - 0.115}] 0.30 [expr {$xn + $nfet_strip + 0.115}] [expr {$n_top - $driver_w + 0.1}]
         rect m1 [expr {$xi - $nfet_strip - 0.115}] 0.30 [expr {$xi - $nfet_strip + 0.115}] [expr {$n_top - $inv_n_w + 0.1}]
-        rect m1 [expr {$xp - 0.115}] [expr {$p_bottom + 1.4}] [expr {$xp + 0.115}] [expr {$tap + 0.1}]
+        rect m1 [expr {$xp - 0.115}] [expr {$p_bottom + $pull_w - 0.1}] [expr {$xp + 0.115}] [expr {$tap + 0.1}]
         rect m1 [expr {$xi - $pfet_strip - 0.115}] [expr {$p_bottom + $inv_w - 0.1}] [expr {$xi - $pfet_strip + 0.115}] [expr {$tap + 0.1}]
 
         # driver drains onto the bit line track
         set n_mid [expr {$n_top - $driver_w / 2.0}]
-        set p_mid [expr {$p_bottom + 0.75}]
+        set p_mid [expr {$p_bottom + $pull_w / 2.0}]
         via1 $track $n_mid
         via1 $track $p_mid
         set right [expr {$xp + 2 * $finger}]
