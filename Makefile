@@ -79,10 +79,12 @@ mc: setup netlist
 sizing: setup netlist layout
 	$(PYTHON) scripts/size_loop.py
 
-# datasheet plot of the read cycles at typical
-plots: setup netlist
+# datasheet plots: the read cycles at typical and the column layout
+plots: setup netlist layout
 	signoff sim signoff/regfile.toml access --corner tt
 	$(PYTHON) scripts/plot_read_cycle.py
+	$(PYTHON) scripts/plot_layout.py build/layout/rf_column.gds doc/column_layout.png --turn --width 10 \
+		--title "rf_column: write driver at the left, cells 0 to 15, then sense and latch"
 
 signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 640 -450 0 0 {name=l19 lab=wbl}
 C {devices/lab_pin.sym} 640 -480 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 620 -360 0 0 {name=M6
 L=0.15
-W=1.54
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 880 -450 0 0 {name=l27 lab=wblb}
 C {devices/lab_pin.sym} 880 -480 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 860 -360 0 0 {name=M8
 L=0.15
-W=1.54
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0

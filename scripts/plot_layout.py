@@ -5,6 +5,7 @@ import sys
 
 import gdstk
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -33,19 +34,26 @@ def area_um2(cell):
     return (x1 - x0) * (y1 - y0), box
 
 
-def plot(path, out, title, width_in):
+def plot(path, out, title, width_in, turn=False):
     library = gdstk.read_gds(path)
     tops = library.top_level()
     if len(tops) != 1:
         raise ValueError(f"{path}: {len(tops)} top cells, expected one")
     top = tops[0]
     area, ((x0, y0), (x1, y1)) = area_um2(top)
+    right = x1
+    if turn:
+        x0, y0, x1, y1 = y0, right - x1, y1, right - x0
     height_in = width_in * (y1 - y0) / (x1 - x0)
-    figure, axes = plt.subplots(figsize=(width_in, min(height_in, 40)))
+    figure, axes = plt.subplots(figsize=(width_in, min(max(height_in, 2.0), 40)))
     flat = top.copy(top.name + "_flat").flatten()
     by_layer = {}
     for polygon in flat.polygons:
-        by_layer.setdefault((polygon.layer, polygon.datatype), []).append(polygon.points)
+        points = polygon.points
+        if turn:
+            # a quarter turn clockwise, so the bottom of the layout comes to the left
+            points = np.column_stack((points[:, 1], right - points[:, 0]))
+        by_layer.setdefault((polygon.layer, polygon.datatype), []).append(points)
     for key, name, colour, alpha in LAYERS:
         for points in by_layer.get(key, []):
             axes.add_patch(Polygon(points, closed=True, facecolor=colour, edgecolor="none", alpha=alpha))
@@ -66,8 +74,9 @@ def main():
     parser.add_argument("png")
     parser.add_argument("--title", default="")
     parser.add_argument("--width", type=float, default=3.0, help="figure width in inches")
+    parser.add_argument("--turn", action="store_true", help="turn a tall layout a quarter clockwise")
     args = parser.parse_args()
-    area = plot(args.gds, args.png, args.title or args.gds, args.width)
+    area = plot(args.gds, args.png, args.title or args.gds, args.width, args.turn)
     print(f"area_um2 = {area:.2f}")
 
 
