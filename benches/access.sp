@@ -41,6 +41,9 @@ vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
 .meas tran t_access_11_ns param='(rise11 - edge2) * 1e9'
 .meas tran t_access_10_ns param='(fall10 - edge3) * 1e9'
 .meas tran t_access_ns param='max(max(t_access_01_ns, t_access_11_ns), t_access_10_ns)'
+* the dip of a 1 after a 1 while the latch is open and the bitline not yet discharged
+.meas tran dip11 when v(rd)='vdd/2' fall=1 from=45n to=55n
+.meas tran rd_dip_ns param='(rise11 - dip11) * 1e9'
 * against the frozen schematic reference at typical
 .meas tran ref_error_pct param='100 * abs(t_access_ns - t_reference_ns) / t_reference_ns'
 

@@ -121,3 +121,40 @@ v(xdut.xcore.xarray.xcol0.xcell5.q)". The extraction is flat, so that node is th
 lines, but not in a file that the deck includes, and the preset and checks of the whole-macro
 benches come from generated files. A preset on an unknown node would have started every cell
 near its metastable point. The stimulus generator now writes the flat names.
+
+Power over its row on the extracted column
+------------------------------------------
+With the review's repairs the power run at tt gave 244.9 uW on the schematic column. The
+first run on the extracted column gave 295.9 uW against the 250 uW row: every group rose
+(write drivers 46.5 to 58.4 uW, sense 41.2 to 52.4, latches 28.0 to 36.6, decoders 38.9 to
+45.8, control 49.6 to 57.6). The drawn column holds about 51 fF of word-line, ``pre_b`` and
+``lat_en`` wire a column and about 34 fF on its three bitlines, and the internal nodes of the
+write driver, sense and latch carry wire that the schematic never had. The attempts so far:
+
+1. The write driver's pull-ups went from 3.0 to 1.0 um, since the pull-downs write the cell
+   and the pull-ups only restore the bitline within the cycle: 288.6 uW (write drivers 51.2
+   uW).
+2. The sizing loop then widened the read stack to 1.05 um for access time, which raised the
+   sense group to 60.3 uW while the narrower write-driver pair lowered the write group to
+   48.5 uW: 292.7 uW.
+
+The row stays on the pending list. The larger levers left are the bitline swing (``rbl``
+discharges fully for every 1 read, about 30 fF a column) and the ``rd`` dip of a 1 after 1
+read (about 10 uW over 16 outputs), which a latch opened by a replica bitline would remove.
+
+Sizing loop on a plateau
+------------------------
+The extracted access time at typical was 2.103 ns against the frozen schematic reference of
+1.884 ns. The loop widened the read stack step by step, which shortened the bitline discharge,
+until 1.05 um (2.046 ns). Wider stacks load the read word line as much as they speed the
+bitline, so from step 8 on every move left the access time within 1 ps and the loop took the
+smaller area each time, walking the write-driver pair down to its 0.84 um minimum. The
+remaining 8.6% comes mostly from the extracted wiring of the sense, latch and word line, which
+the three groups cannot move.
+
+Read-bitline bench that did not finish at sf_cold
+-------------------------------------------------
+A comparison run of the read-bitline bench on the schematic column at sf_cold, a corner that
+its row does not use, was still in its transient after more than nine minutes and was
+stopped. The same bench at ff_hot, the row's corner, finishes in about half a minute on both
+the schematic and the extracted column. The cause is not found yet.

@@ -61,7 +61,7 @@ def main():
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (ns)")
     axes[-1].set_xlim(20, 85)
-    axes[0].set_title("Reads of rows 7, 12 and 15 (1, 1, 0) at tt, 1.8 V, 27 C (schematic)", fontsize=9)
+    axes[0].set_title("Reads of rows 7, 12 and 15 (1, 1, 0) at tt, 1.8 V, 27 C (extracted column)", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=80)
 
