@@ -30,20 +30,18 @@ vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
 + v(rwl7) v(rwl12) v(rwl15) v(ra_q1) v(xrdec.py0) v(xrdec.py1) v(xrdec.py3)
 + v(xrdec.xpx.a0b) v(xrdec.xpx.a1b)
 
-* clk to rd, last 50% crossing before the sense instant (falling clk)
+* clk to rd, last 50% crossing before the sense instant (falling clk), for the reads that change rd
 .meas tran edge1 when v(clk)='vdd/2' rise=2
 .meas tran edge2 when v(clk)='vdd/2' rise=3
 .meas tran edge3 when v(clk)='vdd/2' rise=4
 .meas tran rise01 when v(rd)='vdd/2' rise=last from=25n to=35n
-.meas tran rise11 when v(rd)='vdd/2' rise=last from=45n to=55n
 .meas tran fall10 when v(rd)='vdd/2' fall=last from=65n to=75n
 .meas tran t_access_01_ns param='(rise01 - edge1) * 1e9'
-.meas tran t_access_11_ns param='(rise11 - edge2) * 1e9'
 .meas tran t_access_10_ns param='(fall10 - edge3) * 1e9'
-.meas tran t_access_ns param='max(max(t_access_01_ns, t_access_11_ns), t_access_10_ns)'
-* the dip of a 1 after a 1 while the latch is open and the bitline not yet discharged
-.meas tran dip11 when v(rd)='vdd/2' fall=1 from=45n to=55n
-.meas tran rd_dip_ns param='(rise11 - dip11) * 1e9'
+.meas tran t_access_ns param='max(t_access_01_ns, t_access_10_ns)'
+* a 1 after a 1 has no edge: the latch opens only after the bitline has had time to discharge,
+* so rd must stay high through the read (lowest level printed, and counted below)
+.meas tran rd_low11 min v(rd) from=45.2n to=64.8n
 * against the frozen schematic reference at typical
 .meas tran ref_error_pct param='100 * abs(t_access_ns - t_reference_ns) / t_reference_ns'
 
@@ -84,12 +82,14 @@ vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
 .meas tran guard4 param='d_wlen4 / max(d_a0b_down, d_a1b_down)'
 .meas tran decode_guard param='min(guard2, min(guard3, guard4))'
 
-* final rd of each read, sampled at the end of its cycle: rows 3 and 15 hold 0, rows 7 and 12 hold 1
+* final rd of each read, sampled at the end of its cycle: rows 3 and 15 hold 0, rows 7 and 12 hold 1;
+* a dip of rd in the 1 after 1 read counts too
 .meas tran rd_row3 find v(rd) at=24.8n
 .meas tran rd_row7 find v(rd) at=44.8n
 .meas tran rd_row12 find v(rd) at=64.8n
 .meas tran rd_row15 find v(rd) at=84.8n
-.meas tran errors param='(rd_row3 > vdd/2 ? 1 : 0) + (rd_row7 < vdd/2 ? 1 : 0) + (rd_row12 < vdd/2 ? 1 : 0) + (rd_row15 > vdd/2 ? 1 : 0)'
+.meas tran errors param='(rd_row3 > vdd/2 ? 1 : 0) + (rd_row7 < vdd/2 ? 1 : 0) + (rd_row12 < vdd/2 ? 1 : 0)
++ + (rd_row15 > vdd/2 ? 1 : 0) + (rd_low11 < vdd/2 ? 1 : 0)'
 
 * precharge is released before the read word line starts to rise
 .meas tran pre_off when v(pre_b)='0.9 * vdd' rise=2

@@ -480,7 +480,7 @@ C {devices/lab_pin.sym} 1020 450 0 0 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1020 420 0 1 {name=l120 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 300 0 0 {name=M31
 L=0.2
-W=2
+W=4
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -491,7 +491,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 300 0 0 {name=l121 lab=rnb}
 C {devices/lab_pin.sym} 1320 270 0 0 {name=l122 lab=vdd}
-C {devices/lab_pin.sym} 1320 330 0 0 {name=l123 lab=lat_en}
+C {devices/lab_pin.sym} 1320 330 0 0 {name=l123 lab=lat_p}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l124 lab=vdd}
 T {drives 16 latch enables and a row wire} 1360 290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 420 0 0 {name=M32
@@ -601,3 +601,94 @@ C {devices/lab_pin.sym} 680 720 0 0 {name=l149 lab=pnb}
 C {devices/lab_pin.sym} 720 690 0 0 {name=l150 lab=pre_b}
 C {devices/lab_pin.sym} 720 750 0 0 {name=l151 lab=vss}
 C {devices/lab_pin.sym} 720 720 0 1 {name=l152 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 300 0 0 {name=M39
+L=0.2
+W=4
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+nf=1 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2280 300 0 0 {name=l900 lab=rnd}
+C {devices/lab_pin.sym} 2320 270 0 0 {name=l901 lab=lat_p}
+C {devices/lab_pin.sym} 2320 330 0 0 {name=l902 lab=lat_en}
+C {devices/lab_pin.sym} 2320 300 0 1 {name=l903 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 420 0 0 {name=M40
+L=0.15
+W=1
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2280 420 0 0 {name=l904 lab=rnd}
+C {devices/lab_pin.sym} 2320 390 0 0 {name=l905 lab=lat_en}
+C {devices/lab_pin.sym} 2320 450 0 0 {name=l906 lab=vss}
+C {devices/lab_pin.sym} 2320 420 0 1 {name=l907 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 300 0 0 {name=M41
+L=0.5
+W=0.42
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+nf=1 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 300 0 0 {name=l908 lab=rnb}
+C {devices/lab_pin.sym} 2620 270 0 0 {name=l909 lab=vdd}
+C {devices/lab_pin.sym} 2620 330 0 0 {name=l910 lab=rnd1}
+C {devices/lab_pin.sym} 2620 300 0 1 {name=l911 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 420 0 0 {name=M42
+L=0.15
+W=0.42
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2580 420 0 0 {name=l912 lab=rnb}
+C {devices/lab_pin.sym} 2620 390 0 0 {name=l913 lab=rnd1}
+C {devices/lab_pin.sym} 2620 450 0 0 {name=l914 lab=vss}
+C {devices/lab_pin.sym} 2620 420 0 1 {name=l915 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 300 0 0 {name=M43
+L=0.2
+W=0.42
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+nf=1 mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2880 300 0 0 {name=l916 lab=rnd1}
+C {devices/lab_pin.sym} 2920 270 0 0 {name=l917 lab=vdd}
+C {devices/lab_pin.sym} 2920 330 0 0 {name=l918 lab=rnd}
+C {devices/lab_pin.sym} 2920 300 0 1 {name=l919 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 420 0 0 {name=M44
+L=0.15
+W=0.42
+ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
+as="'W * 0.29'" ps="'2 * (W + 0.29)'"
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+nf=1 mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2880 420 0 0 {name=l920 lab=rnd1}
+C {devices/lab_pin.sym} 2920 390 0 0 {name=l921 lab=rnd}
+C {devices/lab_pin.sym} 2920 450 0 0 {name=l922 lab=vss}
+C {devices/lab_pin.sym} 2920 420 0 1 {name=l923 lab=vss}
+T {latch enable: NOR of rnb and rnb delayed, so lat_en opens once the bitline has had time to discharge and falls with rnb} 2300 230 0 0 0.25 0.25 {}
