@@ -194,6 +194,9 @@ findings below are figures that read better than the circuit is and measurement 
    * - RV6
      - note
      - ``rd`` dips for about 0.35 ns during a 1 after 1 read while the latch is open.
-     - None within the specification. A glitch-free output, with the latch opened by a
-       replica bitline, is a later mode.
-     - Later work. The README describes the dip.
+     - The review left this to a later mode with a replica bitline. It was taken up for power
+       (about 10 uW over 16 outputs): ``lat_en`` is now the NOR of ``rnb`` and a two-inverter
+       delay of it, so the latch opens once the bitline has had time to discharge. A replica
+       bitline, which would track the discharge across corners, is still later work.
+     - Own row ``access_errors`` at every corner counts a 1 after 1 read whose ``rd`` falls
+       below half supply (``access.rd_low11``).

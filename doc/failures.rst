@@ -129,7 +129,8 @@ first run on the extracted column gave 295.9 uW against the 250 uW row: every gr
 (write drivers 46.5 to 58.4 uW, sense 41.2 to 52.4, latches 28.0 to 36.6, decoders 38.9 to
 45.8, control 49.6 to 57.6). The drawn column holds about 51 fF of word-line, ``pre_b`` and
 ``lat_en`` wire a column and about 34 fF on its three bitlines, and the internal nodes of the
-write driver, sense and latch carry wire that the schematic never had. The attempts so far:
+write driver, sense and latch carry wire that the schematic never had. What moved it since,
+two of the three aimed at power:
 
 1. The write driver's pull-ups went from 3.0 to 1.0 um, since the pull-downs write the cell
    and the pull-ups only restore the bitline within the cycle: 288.6 uW (write drivers 51.2
@@ -138,9 +139,15 @@ write driver, sense and latch carry wire that the schematic never had. The attem
    sense group to 60.3 uW while the narrower write-driver pair lowered the write group to
    48.5 uW: 292.7 uW.
 
-The row stays on the pending list. The larger levers left are the bitline swing (``rbl``
-discharges fully for every 1 read, about 30 fF a column) and the ``rd`` dip of a 1 after 1
-read (about 10 uW over 16 outputs), which a latch opened by a replica bitline would remove.
+3. The ``rd`` dip of a 1 after a 1 read cost a fall and a rise of every such output and of
+   the latch's own nodes. ``lat_en`` now rises a two-inverter delay after the read word-line
+   enable, once the bitline has had time to discharge, and still falls at the sense instant:
+   282.5 uW (latches 23.0 uW, control 60.2 uW). The access time at typical rose from 2.046 to
+   2.094 ns and at ss_cold, -40 C from 3.45 to 3.54 ns.
+
+The row stays on the pending list. The largest lever left is the bitline swing: ``rbl``
+discharges fully for every 1 read, about 30 fF a column, while the sense only needs it below
+its trip. A read word line that closes once the latch holds the bit would cut that swing.
 
 Sizing loop on a plateau
 ------------------------

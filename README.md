@@ -50,9 +50,9 @@ input window sits mostly after the edge. A register on the same clk that drives 
 must hold its old output for 0.6 ns, which usually means hold buffers in the driving logic.
 A read and a write to the same address in one cycle is outside the contract.
 
-While the latch is open at the start of a read, a bit that stays 1 dips low until the read
-bitline has discharged (see the read cycles below), so rd must be sampled after the access
-time.
+rd changes only where the data read changes. The output latch opens a short delay after the
+read word line rises, once the bitline has had time to discharge, so a 1 read after a 1 stays
+high through the cycle.
 
 ## Operation
 
@@ -61,8 +61,9 @@ write drivers settle behind them. `rf_ctrl` delays clk through a chain that outl
 plus decode by at least 25% at every corner, and then raises the word-line enables. The write
 word line rises only with we, the read word line and the latch enable only with re. The read
 bitline is released from precharge just before the read word line rises. A stored 1
-discharges it through the two-transistor read stack, the skewed-inverter sense switches, and
-the transparent latch passes the bit to rd. The falling edge of clk closes the word lines and
+discharges it through the two-transistor read stack and the skewed-inverter sense switches.
+The latch enable rises a two-inverter delay after the read word-line enable, and the
+transparent latch then passes the bit to rd. The falling edge of clk closes the word lines and
 the latch, and precharge restarts only after the read word line has fallen.
 
 The bitcells, flops and latches power up in an unknown state, so every bench writes or presets
@@ -70,8 +71,8 @@ what it reads. With clk stopped low every register and latch holds its state sta
 
 ## Results
 
-Figures are from the run `signoff run signoff/regfile.toml` of 2026-12-25 on commit 165fd24
-(1319 s on 8 cores), except where a row names another run. Every bench that holds the column
+Figures are from the run `signoff run signoff/regfile.toml` of 2026-12-25 on commit 94abd44
+(1036 s on 8 cores), except where a row names another run. Every bench that holds the column
 (access, read bitline, pattern, power, standby) simulates the extraction of the drawn column,
 with the decoders, control, registers and input window still schematic. signoff prints
 "met on the schematic" for such a mixed netlist and lists the undrawn blocks in its notes.
@@ -82,7 +83,7 @@ ss_cold (1.6 V, -40 C), ff_hot (1.95 V, 125 C), sf_cold (1.6 V, -40 C) and fs_ho
 | Row | Limit | Figure | Where |
 |---|---|---|---|
 | Pattern write and read, both ports at 50 MHz (bit errors) | 0 | 0 | all five corners |
-| Read access, clk to latched rd | at most 5 ns | 3.45 ns (2.05 ns at tt) | ss_cold, -40 C |
+| Read access, clk to latched rd | at most 5 ns | 3.54 ns (2.09 ns at tt) | ss_cold, -40 C |
 | Read-bitline margin above the sense trip, 15 leaking cells | at least 200 mV | 1008 mV | ff_hot |
 | Hold noise margin at 1.6 V, mean of 30 mismatch samples | at least 180 mV | 531 mV | sf_cold |
 | Hold noise margin at 1.6 V, sigma (stretch) | at most 50 mV | 31.8 mV | sf_cold |
@@ -90,15 +91,15 @@ ss_cold (1.6 V, -40 C), ff_hot (1.95 V, 125 C), sf_cold (1.6 V, -40 C) and fs_ho
 | Word-line write margin at 1.6 V, mean of 30 mismatch samples | at least 200 mV | 575 mV | fs_hot |
 | Word-line write margin at 1.6 V, sigma (stretch) | at most 50 mV | 28.9 mV | fs_hot |
 | Word-line write margin, worst mean less 4 sigma | at least 200 mV | 459 mV | |
-| Power, both ports at 50 MHz on random data | at most 250 uW | **292.7 uW, not met** | tt |
+| Power, both ports at 50 MHz on random data | at most 250 uW | **282.5 uW, not met** | tt |
 | Standby current (stretch) | at most 5 uA | 0.76 uA | ff_hot |
-| Extracted access against the frozen reference (stretch) | at most 3.5% | **8.6%, not met** | tt |
+| Extracted access against the frozen reference (stretch) | at most 3.5% | **11.1%, not met** | tt |
 | Input setup at the pins | at most 0.3 ns | -0.08 ns | ss_cold |
 | Input hold at the pins | at most 0.6 ns | 0.44 ns | sf_cold |
-| Precharge restart after the read word line falls | at least 0 | 0.27 ns | ff_hot |
-| Read enable over register plus decode delay | at least 1.25 | 1.30 | ff_hot |
-| Precharge release before the read word line rises | at least 0 | 0.19 ns | ff_hot |
-| Access run, reads that end at the wrong value | 0 | 0 | all five corners |
+| Precharge restart after the read word line falls | at least 0 | 0.19 ns | tt |
+| Read enable over register plus decode delay | at least 1.25 | 1.34 | ff_hot |
+| Precharge release before the read word line rises | at least 0 | 0.22 ns | ff_hot |
+| Access run, reads that end wrong or dip in a 1 after 1 | 0 | 0 | all five corners |
 | Power run, wrong bits over all 16 addresses | 0 | 0 | tt |
 | Standby run, weak cells and wrong bits | 0 | 0 | ff_hot |
 
@@ -108,52 +109,54 @@ of the new predecoded line rising and the old one falling. The mismatch rows use
 The power row is on the pending list: see Power below.
 
 The drawn column and its schematic give these read figures. The schematic column is the same
-netlist with no wiring at all, run with `signoff sim signoff/regfile.toml access rbl
---schematic` at every corner (build/signoff/schematic_column).
+netlist with no wiring at all, run with `signoff sim signoff/regfile.toml access --schematic`
+at every corner and the read-bitline bench the same way at ff_hot, on commit 94abd44.
 
 | Corner | Access, schematic column (ns) | Access, extracted column (ns) |
 |---|---|---|
-| tt, -40 C / 125 C | 1.82 / 1.88 | 2.04 / 2.06 |
-| ss_cold, -40 C / 125 C | 3.16 / 2.93 | 3.45 / 3.21 |
-| ff_hot, -40 C / 125 C | 1.27 / 1.39 | 1.40 / 1.54 |
-| sf_cold, -40 C / 125 C | 2.85 / 2.41 | 3.09 / 2.63 |
-| fs_hot, -40 C / 125 C | 2.48 / 2.39 | 2.75 / 2.62 |
-| Read-bitline margin at ff_hot | 1009 mV | 1008 mV |
+| tt, -40 C / 125 C | 1.87 / 1.93 | 2.05 / 2.12 |
+| ss_cold, -40 C / 125 C | 3.23 / 3.00 | 3.54 / 3.28 |
+| ff_hot, -40 C / 125 C | 1.31 / 1.43 | 1.46 / 1.58 |
+| sf_cold, -40 C / 125 C | 2.90 / 2.46 | 3.19 / 2.70 |
+| fs_hot, -40 C / 125 C | 2.56 / 2.46 | 2.81 / 2.70 |
+| Read-bitline margin at ff_hot | 1008 mV | 1008 mV |
 
 ![Read cycles at typical](doc/read_cycle.png)
 
-While the latch is open at the start of a read, a bit that stays 1 dips low until the read
-bitline has discharged, for 0.36 ns at tt on the extracted column (`access.rd_dip_ns`). The
-plot is made by `make plots` (`scripts/plot_read_cycle.py` on the access bench at tt).
+The read of row 12 is a 1 after a 1, and rd stays high through it: the latch opens only
+after the bitline has had time to discharge. Before that change (commit 165fd24) rd dipped
+for 0.36 ns at tt. The plot is made by `make plots` (`scripts/plot_read_cycle.py` on the
+access bench at tt).
 
 ### Power
 
-On the extracted column the power at tt is 292.7 uW against the 250 uW row, and the row is on
+On the extracted column the power at tt is 282.5 uW against the 250 uW row, and the row is on
 the pending list. It was 244.9 uW on the schematic column with its estimated wire loads
 (`signoff sim signoff/regfile.toml power --corner tt` on commit abe0ca8). The drawn column is
 6.4 um wide and holds about 51 fF of row wire and 34 fF of bitline a column, and the internal
 nodes of its write driver, sense and latch carry wire that the schematic never had. Cutting
-the write driver's pull-ups to 1.0 um brought 295.9 uW down to 288.6 uW, and the sizing loop's
-wider read stack then added 4 uW. The attempts and the levers left are in doc/failures.rst.
+the write driver's pull-ups to 1.0 um brought 295.9 uW down to 288.6 uW, the sizing loop's
+wider read stack then added 4 uW, and opening the latch after the bitline discharge, which
+removed the dip of rd, saved 10 uW. The attempts and the levers left are in doc/failures.rst.
 
 | Group | Schematic column (uW) | Extracted column (uW) |
 |---|---|---|
-| Precharge and sense | 41.2 | 60.3 |
-| Control and clock buffer (`rf_ctrl`) | 49.6 | 57.0 |
-| Write drivers | 46.5 | 48.5 |
-| Decoders and word-line drivers | 38.9 | 47.1 |
+| Control and clock buffer (`rf_ctrl`) | 49.6 | 60.2 |
+| Precharge and sense | 41.2 | 58.3 |
+| Write drivers | 46.5 | 48.6 |
+| Decoders and word-line drivers | 38.9 | 47.0 |
 | Input registers (26 `rf_dff`) | 36.3 | 39.4 |
-| Output latches | 28.0 | 34.4 |
+| Output latches | 28.0 | 23.0 |
 | Cells | 4.3 | 5.9 |
-| Total (the power row) | 244.9 | 292.7 |
-| Input pins, apart | 5.4 | 5.5 |
+| Total (the power row) | 244.9 | 282.5 |
+| Input pins, apart | 5.4 | 5.4 |
 
 The power row counts the macro's own supply. The charge drawn through its 27 input pins comes
 from the driving logic's supply, so it is printed apart (`power.p_pins_uw`) as the input
 drivers' supply less that of an unloaded twin set of drivers on the same sources. Each input
 changes at most once a cycle, at mid-cycle, on random data and addresses from a seeded file.
 
-Of the 0.76 uA standby current at ff_hot, the cells draw 0.43 uA and the periphery 0.34 uA.
+Of the 0.76 uA standby current at ff_hot, the cells draw 0.43 uA and the periphery 0.33 uA.
 
 ### Mismatch
 
@@ -217,7 +220,9 @@ the smaller area. Every evaluation is in `sizing/loop_record.csv`.
 | 7 | read stack up | 1.05 | 0.9 | 1.54 | 2.0455 | 8.6% | 420.9 |
 | 8 to 12 | write driver down | 1.05 | 0.9 | 0.84 | 2.0455 | 8.6% | 416.4 |
 
-The loop reached 8.6% against the 3.5% of the stretch row, which stays printed as unmet.
+The loop reached 8.6% against the 3.5% of the stretch row, which stays printed as unmet. The
+later latch-enable change, outside the three groups, moved the access time at typical to
+2.094 ns (11.1%).
 From step 8 no move changed the access time by 1 ps, and the tie went to the smaller area.
 The rest of the gap is the extracted wiring of the sense, latch and word line, which the three
 groups cannot move (doc/failures.rst).
@@ -260,9 +265,9 @@ group table, the schematics and `sizing/loop_record.csv`) and `make plots`. `mak
 wrote the schematic access time at typical into `sizing/reference.toml` before the first
 layout, and is not run again.
 
-In the sign-off run above, each whole-macro run took, on one thread: pattern 384 to 456 s
-(432 s at ss_cold), power 884 s, standby 297 s and the input-window bench 218 to 245 s. The
-whole `signoff run` of regfile took 1319 s on 8 cores, and that of column about a minute.
+In the sign-off run above, each whole-macro run took, on one thread: pattern 245 to 279 s
+(263 s at ss_cold), power 760 s, standby 232 s and the input-window bench 197 to 217 s. The
+whole `signoff run` of regfile took 1036 s on 8 cores, and that of column about a minute.
 
 ## Documents
 
