@@ -32,7 +32,6 @@ vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
 
 * clk to rd, last 50% crossing before the sense instant (falling clk), for the reads that change rd
 .meas tran edge1 when v(clk)='vdd/2' rise=2
-.meas tran edge2 when v(clk)='vdd/2' rise=3
 .meas tran edge3 when v(clk)='vdd/2' rise=4
 .meas tran rise01 when v(rd)='vdd/2' rise=last from=25n to=35n
 .meas tran fall10 when v(rd)='vdd/2' fall=last from=65n to=75n

@@ -267,7 +267,9 @@ layout, and is not run again.
 
 In the sign-off run above, each whole-macro run took, on one thread: pattern 245 to 279 s
 (263 s at ss_cold), power 760 s, standby 232 s and the input-window bench 197 to 217 s. The
-whole `signoff run` of regfile took 1036 s on 8 cores, and that of column about a minute.
+whole `signoff run` of regfile took 1036 s on 8 cores, and that of column about a minute. The
+whole `.ci/run`, with an empty HOME in a fresh clone of commit 41f8538, passed in 1011 s on 8
+cores (column SIGNOFF PASS, regfile SIGNOFF OPEN with only pending rows failing).
 
 ## Documents
 
