@@ -11,6 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 from matplotlib.patches import Polygon  # noqa: E402
 
+from size_loop import read_top  # noqa: E402
+
 # SKY130 GDS (layer, datatype), drawn bottom up
 LAYERS = [
     ((64, 20), "nwell", "#c8e6c9", 0.5),
@@ -26,21 +28,9 @@ LAYERS = [
 ]
 
 
-def area_um2(cell):
-    box = cell.bounding_box()
-    if box is None:
-        raise ValueError(f"{cell.name}: empty layout")
-    (x0, y0), (x1, y1) = box
-    return (x1 - x0) * (y1 - y0), box
-
-
 def plot(path, out, title, width_in, turn=False):
-    library = gdstk.read_gds(path)
-    tops = library.top_level()
-    if len(tops) != 1:
-        raise ValueError(f"{path}: {len(tops)} top cells, expected one")
-    top = tops[0]
-    area, ((x0, y0), (x1, y1)) = area_um2(top)
+    top, ((x0, y0), (x1, y1)) = read_top(path)
+    area = (x1 - x0) * (y1 - y0)
     right = x1
     if turn:
         x0, y0, x1, y1 = y0, right - x1, y1, right - x0

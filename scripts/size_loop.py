@@ -17,6 +17,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import gdstk
+
 import freeze_reference
 import groups
 
@@ -95,9 +97,8 @@ def set_widths(text, sizes):
     return text
 
 
-def gds_area_um2(path):
-    import gdstk
-
+def read_top(path):
+    """The single top cell of a GDS file and its bounding rectangle."""
     library = gdstk.read_gds(str(path))
     tops = library.top_level()
     if len(tops) != 1:
@@ -105,7 +106,11 @@ def gds_area_um2(path):
     box = tops[0].bounding_box()
     if box is None:
         raise ValueError(f"{path}: empty layout")
-    (x0, y0), (x1, y1) = box
+    return tops[0], box
+
+
+def gds_area_um2(path):
+    _, ((x0, y0), (x1, y1)) = read_top(path)
     return (x1 - x0) * (y1 - y0)
 
 
