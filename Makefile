@@ -10,14 +10,16 @@ CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAF_LAYOUTS := rf_bitcell rf_wdrv rf_rdsense rf_olatch
 
-.PHONY: all setup netlist layout generated groups pytest pattern bench signoff freeze plots mc sizing test
+.PHONY: all setup netlist layout generated groups pytest pattern bench signoff freeze plots mc sizing model logic coverage flow test
 
 all: netlist
 
 # tools from apt where they are missing, Python packages from requirements.txt
 setup:
-	@missing=""; for tool in ngspice xschem magic; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
+	@missing=""; for tool in ngspice xschem magic iverilog; do command -v $$tool >/dev/null || missing="$$missing $$tool"; done; \
 	if [ -n "$$missing" ]; then apt-get update -q && apt-get install -y -q $$missing; fi
+	@for tool in yosys openroad; do command -v $$tool >/dev/null || { echo "$$tool is not installed, and the flow of rf_bist needs it" >&2; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME does not hold the stock OpenROAD flow" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed, and nothing here can be signed off without it" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT does not hold sky130A" >&2; exit 1; }
 	@mkdir -p $(HOME)/.xschem
@@ -79,12 +81,36 @@ mc: setup netlist
 sizing: setup netlist layout
 	$(PYTHON) scripts/size_loop.py
 
-# datasheet plots: the read cycles at typical and the column layout
+# datasheet curves: read cycles and access against supply at typical, the butterfly at 1.6 V,
+# the write-margin spread of make mc (run it first), the power breakdown and the column layout
 plots: setup netlist layout
 	signoff sim signoff/regfile.toml access --corner tt
 	$(PYTHON) scripts/plot_read_cycle.py
+	signoff sim signoff/regfile.toml access --corner tt --at vdd=1.6,1.7,1.8,1.95 --at temp=-40,27,125 -j 3 --out build/signoff/curves_access
+	$(PYTHON) scripts/plot_datasheet.py access build/signoff/curves_access/spec/access doc/access_vs_supply.png
+	signoff sim signoff/regfile.toml hold --corner tt,sf_cold,fs_hot --samples 0 --at vdd=1.6 --out build/signoff/curves_hold
+	$(PYTHON) scripts/plot_datasheet.py butterfly build/signoff/curves_hold/spec/hold doc/butterfly.png
+	$(PYTHON) scripts/plot_datasheet.py write-margin build/signoff/mc --samples $(MC_SAMPLES) doc/write_margin.png
+	signoff sim signoff/regfile.toml power --corner tt --out build/signoff/curves_power
+	$(PYTHON) scripts/plot_datasheet.py power build/signoff/curves_power/spec/power/tt doc/power.png
 	$(PYTHON) scripts/plot_layout.py build/layout/rf_column.gds doc/column_layout.png --turn --width 10 \
 		--title "rf_column: write driver at the left, cells 0 to 15, then sense and latch"
+
+# real-number model against the transistors at one corner: make model CORNER=ss_cold
+model: netlist layout
+	signoff sim signoff/regfile.toml model --corner $(CORNER)
+
+# March C- engine: self-checking bench with its reset test, and the fault-coverage run
+logic: setup
+	$(PYTHON) scripts/logic_bench.py
+
+coverage: setup
+	$(PYTHON) scripts/march_coverage.py
+
+# March C- engine through the stock OpenROAD flow on sky130hd
+flow: setup
+	bash flow/run.sh
+	$(PYTHON) scripts/flow_report.py build/flow
 
 signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

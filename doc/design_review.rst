@@ -127,14 +127,18 @@ work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the wh
        input valid only inside that window and its inverse outside it.
      - Input-window bench ``inputs`` with own rows ``input_setup`` and ``input_hold`` at every
        corner; the pattern and leakage benches drive inputs only inside the window (the power
-       bench changes them once a cycle, see RV3).
-       Constraining the March C- engine's outputs with the same figures is later work (pending
-       ``flow``).
+       bench changes them once a cycle, see RV3). The flow constrains the March C- engine's
+       outputs with the same figures (rows ``flow_setup_slow`` to ``flow_hold_fast``), and the
+       model counts every input change inside the window, which the logic bench holds at 0.
    * - SR4
      - major
      - Nothing selects between the March C- engine and the normal users of the ports.
      - The input multiplexer goes into the March C- engine with a test-mode input.
-     - Later work (pending ``bist``).
+       ``test_mode`` is taken at a rising edge and switches the multiplexer at the falling edge
+       after it, so the macro's inputs change only inside their window.
+     - Logic bench (row ``logic_bench``): normal accesses through the multiplexer, entry and
+       exit at a clock edge, a one-cycle exit during a run, and the model's window and conflict
+       counts.
 
 The first landed circuit was then read again as a designer reads it, with two extra access
 runs (ff_hot at 125 C, sf_cold at -40 C). No fault that makes the macro fail was found. The

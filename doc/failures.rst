@@ -129,8 +129,8 @@ first run on the extracted column gave 295.9 uW against the 250 uW row: every gr
 (write drivers 46.5 to 58.4 uW, sense 41.2 to 52.4, latches 28.0 to 36.6, decoders 38.9 to
 45.8, control 49.6 to 57.6). The drawn column holds about 51 fF of word-line, ``pre_b`` and
 ``lat_en`` wire a column and about 34 fF on its three bitlines, and the internal nodes of the
-write driver, sense and latch carry wire that the schematic never had. What moved it since,
-two of the three aimed at power:
+write driver, sense and latch carry wire that the schematic never had. What moved it since
+(steps 1, 3 and 4 aimed at power):
 
 1. The write driver's pull-ups went from 3.0 to 1.0 um, since the pull-downs write the cell
    and the pull-ups only restore the bitline within the cycle: 288.6 uW (write drivers 51.2
@@ -145,9 +145,28 @@ two of the three aimed at power:
    282.5 uW (latches 23.0 uW, control 60.2 uW). The access time at typical rose from 2.046 to
    2.094 ns and at ss_cold, -40 C from 3.45 to 3.54 ns.
 
-The row stays on the pending list. The largest lever left is the bitline swing: ``rbl``
-discharges fully for every 1 read, about 30 fF a column, while the sense only needs it below
-its trip. A read word line that closes once the latch holds the bit would cut that swing.
+To find what was left, the power bench ran once at tt on a copy of the tree whose ``rf_ctrl``
+had each device group on its own 0 V source (282.45 uW in all). The control group splits into
+the register-clock buffer 21.3 uW (26 flops and their wire), the latch-enable NOR 14.2 uW, the
+precharge driver 13.5 uW, the read and write enable gates 4.7 and 3.3 uW, and the delay chain
+3.2 uW. Every group then sits close to the switching energy of the loads it must drive at these
+sizes: the precharge and sense group is mostly the full discharge of about 28 fF of ``rbl`` in
+the half of the columns that read a 1, the write drivers the swing of both write bitlines of
+the half that change, and the decoders one word line and a few predecoded lines a port.
+
+4. The third attempt, on a copy of the tree, took the precharge pair to the 0.5 um lower
+   bound of its group, scaled its driver from 6 and 1.5 um to 3.5 and 0.9 um with the lighter
+   ``pre_b``, and halved the latch-enable pull-ups to 2 um: 276.2 uW (control 55.1 uW, sense
+   57.7 uW). It cost 0.41 ns of read access at ss_cold, -40 C (3.54 to 3.95 ns), and the
+   precharge gap at ss_cold, 125 C fell to 0.095 ns. A second copy with the precharge changes
+   alone kept the access time (3.56 ns) but its precharge gap fell to 0.044 ns at sf_cold, and
+   its power run was stopped unfinished. The attempt was not kept, because 6
+   uW (2%) did not bring the row within reach and the read path lost most of its timing
+   margins.
+
+The row stays unmet at 282.5 uW, 32.5 uW (13%) over, and out of reach by sizing. What is left
+is architecture: a read word line timed by a replica bitline, so that ``rbl`` swings only to
+the sense trip (about 20 uW), and fewer registers on the clock.
 
 Sizing loop on a plateau
 ------------------------
@@ -165,3 +184,21 @@ A comparison run of the read-bitline bench on the schematic column at sf_cold, a
 its row does not use, was still in its transient after more than nine minutes and was
 stopped. The same bench at ff_hot, the row's corner, finishes in about half a minute on both
 the schematic and the extracted column. The cause is not found yet.
+
+March C- engine acting after an exit from test mode
+---------------------------------------------------
+The first cut of ``rf_bist`` still held its run state for one cycle after ``test_mode`` fell.
+The logic bench lowered ``test_mode`` for one falling edge while the engine had a read of word
+12 in flight and the system read word 0. When test mode came back, the stopped engine sent one
+more write to the macro, and ``fail`` rose from a read that had never reached it. Both the
+operation and the compare are now gated by the sampled mode, and the bench keeps the case.
+
+Flow setup slack of the engine's control inputs
+-----------------------------------------------
+The first flow run of ``rf_bist`` met routing, antennas and hold, but its setup slack was -0.92
+ns at the slow corner and -0.28 ns at the fast one. ``test_mode`` and ``start`` went straight
+into falling-edge registers, and ``rst_n`` released them, while their budget lets them arrive
+up to 10 ns after the rising edge, which is the falling edge itself. The three inputs are now
+taken at the rising edge like the macro's own, reset is released by a rising-edge register, and
+the engine reads them half a cycle later. The worst setup slack became 0.91 ns at the slow
+corner (``make flow``).
