@@ -36,8 +36,9 @@ work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the wh
      - The model left out ``wl_en`` to far-end ``rwl`` and the keeper's contention, 10 to 13%
        error at ss_cold.
      - Model parameters from block benches, including those two terms.
-     - Later work: the model is not built yet (pending). The access bench already prints the
-       stage delays that the model will be held to.
+     - Model bench (row ``model_access`` at all five corners, 4.3 to 5.9%): it runs the block
+       decks and the transistor read path at each corner and prints each model stage beside
+       the read path's stage delay (``stage_*_model_ns`` and ``stage_*_path_ns``).
    * - DR4
      - major
      - The latch passed the precharged ``rbl`` before the discharge, so a 1 after a 1 glitched

@@ -7,21 +7,22 @@
 `timescale 1ns / 1ps
 
 module rf16x16_model #(
+  // defaults are the typical corner's, from the model bench at tt
   // read path, clk to wl_en_r (controller)
-  parameter real T_CLK_WLEN_NS  = 1.16,
+  parameter real T_CLK_WLEN_NS  = 1.162,
   // wl_en_r to the far-end read word line (predecoder, row gate and word-line driver, row load)
-  parameter real T_WLEN_RWL_NS  = 0.35,
+  parameter real T_WLEN_RWL_NS  = 0.351,
   // read bitline: capacitance, swing to the sense trip, stack current less keeper current
-  parameter real C_RBL_FF       = 20.0,
-  parameter real DV_TRIP_MV     = 700.0,
-  parameter real I_STACK_UA     = 60.0,
-  parameter real I_KEEPER_UA    = 5.0,
+  parameter real C_RBL_FF       = 28.08,
+  parameter real DV_TRIP_MV     = 965.5,
+  parameter real I_STACK_UA     = 292.7,
+  parameter real I_KEEPER_UA    = 7.41,
   // sense inverter, rbl at its trip to sout at half supply, at the in-circuit rbl slope
-  parameter real T_SENSE_NS     = 0.05,
+  parameter real T_SENSE_NS     = 0.101,
   // output latch into the rd load: from sout with the latch open, and from lat_en
-  parameter real T_LATCH_NS     = 0.29,
-  parameter real T_CLK_LATEN_NS = 1.65,
-  parameter real T_LATEN_RD_NS  = 0.30,
+  parameter real T_LATCH_NS     = 0.274,
+  parameter real T_CLK_LATEN_NS = 1.536,
+  parameter real T_LATEN_RD_NS  = 0.402,
   // published input window around the rising clk edge
   parameter real T_SETUP_NS     = 0.3,
   parameter real T_HOLD_NS      = 0.6

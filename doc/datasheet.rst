@@ -1,0 +1,589 @@
+rf16x16 register file
+=====================
+
+rf16x16 is a 16-word by 16-bit register file for SKY130 with one write port and one read port,
+built from 8T cells. It holds the telemetry and configuration space of a power-management chip,
+where a sequencer writes one word while a host reads another in the same 50 MHz cycle. It runs
+from 1.6 to 1.95 V over -40 to 125 C with zero bit errors while both ports are active. A March C-
+engine, ``rf_bist``, sits in front of the macro, so the production tester can screen weak cells
+at 1.6 V. A real-number SystemVerilog model stands in for the macro in system simulation.
+
+Every figure below says where it comes from: the transistor schematic, the extracted drawn
+column inside the schematic periphery, or the model. Unless a row names another run, the figures
+come from ``signoff run signoff/regfile.toml`` on commit ebd607b (the run of the README's
+results).
+
+Features
+--------
+
+- 16 words of 16 bits, one write port and one read port, both registered at the rising clk edge.
+- 8T cells with a decoupled two-transistor read stack, so a read never disturbs a cell.
+- Read access of 3.54 ns at the slowest corner against a 5 ns limit (2.09 ns
+  at 1.8 V, 27 C).
+- Static decoders and word-line drivers, gated by the port enables, so a cycle with ``we`` low
+  writes nothing and a cycle with ``re`` low leaves ``rd`` unchanged.
+- Standby current of 0.76 uA at 1.95 V, 125 C, fast corner, with clk stopped low.
+- March C- engine with two data backgrounds (0x0000 and 0x5555) and its own input
+  multiplexer, 100% coverage of the 6784 injected faults on the model.
+- Real-number model within 5.9% of the transistors on read access at every corner.
+- Drawn critical column of 6.40 x 65.07 um (416.45 um2).
+
+Block diagram
+-------------
+
+::
+
+   test_mode, start ─► rf_bist: March C- engine and input multiplexer ─► done, fail, fail_addr[3:0]
+   sys_* ports ──────►    │ we, wa, wd, re, ra                ▲ rd
+                          ▼                                   │
+   clk ─────────► rf_ctrl ──► rclk, wl_en_w, wl_en_r, pre_b, lat_en
+   we, wa[3:0] ─► rf_dff x5 ──► write decoder (rf_predec x2, rf_wldrv x16) ─► wwl[15:0]
+   re, ra[3:0] ─► rf_dff x5 ──► read decoder  (rf_predec x2, rf_wldrv x16) ─► rwl[15:0]
+   wd[15:0] ───► rf_dff x16 ─► rf_wdrv x16 ─► wbl, wblb ─┐
+                                                          ▼
+                          rf_array: 16 columns, each 16 rf_bitcell on wbl, wblb and rbl
+                                    rbl ─► rf_rdsense ─► rf_olatch ─► rd[15:0]
+
+``rf_bist`` drives the macro's ports from the falling edge in test mode and passes the system's
+ports through otherwise.
+
+Pins
+----
+
+.. list-table:: rf16x16
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 50 MHz clock, 50% duty; both ports sample at its rising edge
+   * - we
+     - input
+     - write enable; with ``we`` low no write word line rises
+   * - wa[3:0]
+     - input
+     - write address
+   * - wd[15:0]
+     - input
+     - write data
+   * - re
+     - input
+     - read enable; with ``re`` low no read word line rises and ``rd`` holds
+   * - ra[3:0]
+     - input
+     - read address
+   * - rd[15:0]
+     - output
+     - read data, valid from the access time until the next read cycle
+   * - vdd, vss
+     - supply
+     - 1.6 to 1.95 V and ground
+
+.. list-table:: rf_bist
+   :header-rows: 1
+   :widths: 30 10 50
+
+   * - Port
+     - Direction
+     - Description
+   * - clk, rst_n
+     - input
+     - the macro's clock; ``rst_n`` low resets every register at once and is released at a
+       rising edge
+   * - test_mode
+     - input
+     - 1 hands the macro's ports to the engine, 0 passes the system's ports through; taken at a
+       rising edge, effective from the falling edge after it
+   * - start
+     - input
+     - a rising edge starts a run while test mode is on
+   * - sys_we, sys_wa[3:0], sys_wd[15:0], sys_re, sys_ra[3:0]
+     - input
+     - the sequencer's and the host's ports
+   * - rd[15:0]
+     - input
+     - the macro's read data
+   * - we, wa[3:0], wd[15:0], re, ra[3:0]
+     - output
+     - to the macro; the engine's own values change on the falling edge
+   * - done, fail
+     - output
+     - end of the run, and a mismatch seen in it
+   * - fail_addr[3:0]
+     - output
+     - the first failing address
+
+Timing
+------
+
+At the rising edge of clk the 26 input registers capture both ports, and the decoders and write
+drivers settle behind them. ``rf_ctrl`` delays clk through a chain that outlasts register plus
+decode by at least 25% at every corner, and then raises the word-line enables. The write word
+line rises only with ``we``, the read word line and the latch enable only with ``re``. The read
+bitline is released from precharge just before the read word line rises. A stored 1 discharges
+it through the read stack and the skewed-inverter sense switches. The latch enable rises a
+two-inverter delay after the read word-line enable, and the transparent latch then passes the
+bit to ``rd``. The falling edge of clk closes the word lines and the latch, and precharge
+restarts only after the read word line has fallen.
+
+One cycle, not to scale::
+
+   clk      ____________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\_____________________________/^^^
+   inputs   ====X=======valid=====X===============================================X=====
+                |<-0.3->|<--0.6-->|
+                 setup      hold
+   rwl, wwl _________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^\_____________________________
+   pre_b    ________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\__________________________
+   lat_en   ___________________/^^^^^^^^^^^^^^^^^^^^^^^^^\_____________________________
+   rd       =========================X==========================================
+                        |<---------->|
+                        access, clk to rd, at most 5 ns
+
+.. list-table:: Timing at the pins
+   :header-rows: 1
+   :widths: 50 12 12 10 16
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+     - Figure
+   * - Input setup to the rising clk edge
+     - 0.3
+     -
+     - ns
+     - -0.08 ns needed
+   * - Input hold after the rising clk edge
+     - 0.6
+     -
+     - ns
+     - 0.44 ns needed
+   * - Read access, rising clk to rd
+     -
+     - 5
+     - ns
+     - 3.54 ns
+
+The input registers run on a buffered copy of clk that lags the pin by 0.2 to 0.4 ns, so the
+input window sits mostly after the edge. A register on the same clk that drives these inputs
+must hold its old output for 0.6 ns, which usually means hold buffers in the driving logic.
+``rf_bist`` meets this by driving the macro from the falling edge. A read and a write to the
+same address in one cycle is outside the contract, and the model flags it.
+
+Read data during a read
+-----------------------
+
+``rd`` changes only where the data read changes. A bit that reads 1 rises once the bitline has
+discharged through the sense, and never before the latch opens. A bit that reads 0 after a 1
+falls when the latch opens, because the precharged bitline holds the sense output low. A 1 read
+after a 1 stays high through the cycle, because the latch opens only after the bitline has had
+time to discharge (row ``access_errors`` counts a dip below half supply). With ``re`` low, ``rd``
+holds the last word read, and after power-up ``rd`` is unknown until the first read. The cells,
+flops and latches power up in an unknown state.
+
+.. figure:: read_cycle.png
+
+   Read cycles at typical on the extracted column (``make plots``, the access bench at tt). The
+   read of row 12 is a 1 after a 1, and ``rd`` stays high through it.
+
+Electrical characteristics
+--------------------------
+
+.. list-table:: Electrical characteristics, from the run named at the top
+   :header-rows: 1
+   :widths: 40 18 16 14 12
+
+   * - Parameter
+     - Limit
+     - Figure
+     - Where
+     - From
+   * - Pattern write and read, both ports at 50 MHz (bit errors)
+     - 0
+     - 0
+     - all five corners
+     - extracted
+   * - Read access, rising clk to latched rd
+     - at most 5 ns
+     - 3.54 ns
+     - ss_cold, -40 C
+     - extracted
+   * - Read access at typical
+     -
+     - 2.09 ns
+     - tt
+     - extracted
+   * - Read-bitline margin above the sense trip, 15 leaking cells
+     - at least 200 mV
+     - 1008 mV
+     - ff_hot
+     - extracted
+   * - Hold noise margin at 1.6 V, mean of 30 samples
+     - at least 180 mV
+     - 531 mV
+     - sf_cold
+     - schematic
+   * - Hold noise margin at 1.6 V, sigma of 30 samples
+     - at most 50 mV (stretch)
+     - 31.8 mV
+     - sf_cold
+     - schematic
+   * - Hold noise margin, worst mean less 4 sigma
+     - at least 180 mV
+     - 403 mV
+     -
+     - schematic
+   * - Word-line write margin at 1.6 V, mean of 30 samples
+     - at least 200 mV
+     - 575 mV
+     - fs_hot
+     - schematic
+   * - Word-line write margin at 1.6 V, sigma of 30 samples
+     - at most 50 mV (stretch)
+     - 28.9 mV
+     - fs_hot
+     - schematic
+   * - Word-line write margin, worst mean less 4 sigma
+     - at least 200 mV
+     - 459 mV
+     -
+     - schematic
+   * - Power, both ports active at 50 MHz, random data
+     - at most 250 uW
+     - 282.5 uW, not met
+     - tt
+     - extracted
+   * - Power drawn through the input pins (apart)
+     -
+     - 5.4 uW
+     - tt
+     - extracted
+   * - Standby current, clk stopped low
+     - at most 5 uA (stretch)
+     - 0.76 uA
+     - ff_hot
+     - extracted
+   * - Extracted access against the frozen schematic reference
+     - at most 3.5% (stretch)
+     - 11.1%, not met
+     - tt
+     - extracted
+   * - Model against the transistors on read access
+     - at most 10%
+     - 5.9%
+     - sf_cold
+     - model
+   * - March C- coverage of the injected faults
+     - 100%
+     - 100%
+     -
+     - model
+   * - Input setup needed at the pins
+     - at most 0.3 ns
+     - -0.08 ns
+     - ss_cold
+     - schematic
+   * - Input hold needed at the pins
+     - at most 0.6 ns
+     - 0.44 ns
+     - sf_cold
+     - schematic
+   * - Precharge restart after the read word line falls
+     - at least 0
+     - 0.19 ns
+     - tt
+     - extracted
+   * - Precharge release before the read word line rises
+     - at least 0
+     - 0.22 ns
+     - ff_hot
+     - extracted
+   * - Read enable over register plus decode delay
+     - at least 1.25
+     - 1.34
+     - ff_hot
+     - schematic
+
+Where names the corner that gives the worst figure over the five corners (tt 1.8 V 27 C,
+ss_cold 1.6 V -40 C, ff_hot 1.95 V 125 C, sf_cold 1.6 V -40 C, fs_hot 1.6 V 125 C), each at
+its own temperature and, for the access time, at -40 and 125 C too. The margins under mismatch
+use 30 fixed-seed samples at every corner in CI. A run of 1000 samples (``make mc`` on commit
+abe0ca8) gave 429 mV for the hold margin's mean less 4 sigma and 478 mV for the write margin's.
+The power row is out of reach by sizing, and its three attempts are in the failure notes.
+
+.. list-table:: Power by block group at tt (uW)
+   :header-rows: 1
+   :widths: 50 20
+
+   * - Group
+     - Power
+   * - Control and clock buffer (``rf_ctrl``)
+     - 60.2
+   * - Precharge and sense
+     - 58.3
+   * - Write drivers
+     - 48.6
+   * - Decoders and word-line drivers
+     - 47.0
+   * - Input registers (26 ``rf_dff``)
+     - 39.4
+   * - Output latches
+     - 23.0
+   * - Cells
+     - 5.9
+   * - Total
+     - 282.5
+
+Each group is fed from its own supply in the power bench. Inputs change once a cycle at
+mid-cycle on random data and addresses, every address is written and read, and the charge into
+the input pins comes from the driving logic's supply, so it is printed apart. Of the 0.76 uA
+standby current at ff_hot the cells draw 0.43 uA and the periphery 0.33 uA.
+
+Curves
+------
+
+.. figure:: access_vs_supply.png
+
+   Read access against supply at -40, 27 and 125 C, typical process, extracted column
+   (``make plots``, commit ebd607b). At 1.6 V it is 2.99 ns at -40 C and 2.67 ns at 125 C, and
+   at 1.95 V 1.72 and 1.87 ns.
+
+.. figure:: butterfly.png
+
+   Hold butterfly at 1.6 V with no mismatch at tt, sf_cold and fs_hot, with the largest square
+   of the smaller lobe (``make plots``, commit ebd607b).
+
+.. figure:: write_margin.png
+
+   Word-line write margin at 1.6 V over 1000 fixed-seed mismatch samples at the three corners
+   where it is lowest (``make mc`` on commit abe0ca8, plotted by ``make plots``).
+
+.. figure:: power.png
+
+   Power at tt with both ports active at 50 MHz on random data, by block group (the power run of commit ebd607b, plotted by ``scripts/plot_datasheet.py``).
+
+Test mode
+---------
+
+The tester runs the engine at 1.6 V and 50 MHz as follows.
+
+1. Hold ``rst_n`` low for a cycle, then release it.
+2. Raise ``test_mode``. The rising edge takes it, and from the next falling edge the engine owns
+   the macro's ports and leaves them idle (``we`` and ``re`` low).
+3. Raise ``start`` for at least one rising edge. The engine runs
+   {c(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); c(r0)} with the background 0x0000 and
+   then with 0x5555, where 0 stands for the background and 1 for its inverse. That is 320
+   operations, one a cycle, so ``done`` rises 324 falling edges after start is raised (about
+   6.5 us at 50 MHz).
+4. Read ``fail`` and ``fail_addr`` once ``done`` is high. They hold until the next start.
+
+A read cycle of the engine holds ``we`` low and a write cycle holds ``re`` low, so no cycle reads
+and writes one address. The engine compares ``rd`` half a cycle (10 ns) after the rising edge
+that started the read, twice the 5 ns access limit.
+
+.. list-table:: Coverage on the model (``signoff sim signoff/regfile.toml coverage``)
+   :header-rows: 1
+   :widths: 40 15 15 15
+
+   * - Fault class
+     - Faults
+     - Missed
+     - Coverage
+   * - Stuck-at 0 and 1, each of the 256 bits
+     - 512
+     - 0
+     - 100%
+   * - Rising and falling transition, each bit
+     - 512
+     - 0
+     - 100%
+   * - Idempotent coupling, adjacent cells, both orders
+     - 3840
+     - 0
+     - 100%
+   * - Inversion coupling, adjacent cells, both orders
+     - 1920
+     - 0
+     - 100%
+
+Adjacent cells are bits i and i+1 of one word, and bit i of words w and w+1. A coupling fault
+takes effect once the aggressor's write has completed. The 0x5555 background is what finds the
+coupling faults inside a word that force the victim to the value just written to it (960 of
+them), which a solid background writes into both cells at once. Note that March C- at full
+word-line level passes a cell with a small write margin, so a weak-write screen is later work.
+
+The engine goes through the stock OpenROAD flow on sky130hd (the flow bench of the run above).
+Synthesis gives 215 cells with 35 flip-flops, 30 of them on the falling edge, and the placed
+block holds 3004 um2 of cells at 57% utilisation. The routed block has no routing or antenna
+violation. With a 5% derate early and late, its worst setup slack is 0.905 ns at the slow
+corner and 3.897 ns at the fast one, and its worst hold slack 0.633 and 0.194 ns. The outputs
+to the macro are constrained by the macro's own setup (0.3 ns) and hold (0.6 ns), rd arrives
+between 1.0 and 5.0 ns after the rising edge, and the other inputs between 1.0 and 10.0 ns.
+
+Model
+-----
+
+``model/rf16x16_model.sv`` has the macro's ports. It stores 16 words, writes at the rising edge
+when ``we`` is high, and drives each bit of ``rd`` at the modelled time when ``re`` is high. The
+access time of a bit that reads 1 is
+
+   t_clk_wlen + t_wlen_rwl + c_rbl * dv_trip / (i_stack - i_keeper) + t_sense + t_latch
+
+and never earlier than the latch-enable path, t_clk_laten + t_laten_rd, which is also the time
+of a bit that reads 0. A read and a write to one address in one cycle prints an error and gives
+X on the word, and an input change inside the 0.3 ns setup or 0.6 ns hold is counted and
+reported.
+
+.. list-table:: Model parameters and error at each corner (model bench, same run)
+   :header-rows: 1
+   :widths: 26 12 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - ``T_CLK_WLEN_NS``
+     - 1.162
+     - 1.986
+     - 0.879
+     - 1.778
+     - 1.504
+   * - ``T_WLEN_RWL_NS``
+     - 0.351
+     - 0.553
+     - 0.285
+     - 0.513
+     - 0.453
+   * - ``C_RBL_FF``
+     - 28.08
+     - 28.08
+     - 27.8
+     - 25.73
+     - 29.96
+   * - ``DV_TRIP_MV``
+     - 965
+     - 873
+     - 1008
+     - 997
+     - 701
+   * - ``I_STACK_UA``
+     - 292.7
+     - 207.8
+     - 346.2
+     - 272.7
+     - 163.7
+   * - ``I_KEEPER_UA``
+     - 7.41
+     - 4.16
+     - 9.55
+     - 3.95
+     - 5.04
+   * - ``T_SENSE_NS``
+     - 0.101
+     - 0.162
+     - 0.076
+     - 0.139
+     - 0.148
+   * - ``T_LATCH_NS``
+     - 0.274
+     - 0.507
+     - 0.185
+     - 0.432
+     - 0.339
+   * - ``T_CLK_LATEN_NS``
+     - 1.536
+     - 2.615
+     - 1.15
+     - 2.416
+     - 1.935
+   * - ``T_LATEN_RD_NS``
+     - 0.402
+     - 0.738
+     - 0.274
+     - 0.582
+     - 0.548
+   * - Model access (ns)
+     - 1.984
+     - 3.353
+     - 1.509
+     - 2.998
+     - 2.575
+   * - Transistor access (ns)
+     - 2.094
+     - 3.542
+     - 1.577
+     - 3.186
+     - 2.698
+   * - Error (%)
+     - 5.3
+     - 5.3
+     - 4.3
+     - 5.9
+     - 4.6
+
+The transistor access is the bench's own run of the access bench's circuit and reads, which no
+parameter is taken from. The model is 4 to 6% fast at every corner, mostly in the bitline
+term, which starts the full stack current at the word line's half-supply point while the word
+line still rises for another 0.2 to 0.3 ns. At ss_cold and sf_cold the latch-enable path sets
+the time of a 1 as well.
+
+An integrator compiles ``model/rf16x16_model.sv`` with the design (Icarus needs ``-g2012``)
+and sets the parameters of the corner of interest, or keeps the typical defaults. For the slow
+corner, for example::
+
+   rf16x16_model #(
+     .T_CLK_WLEN_NS(1.986), .T_WLEN_RWL_NS(0.553), .C_RBL_FF(28.08), .DV_TRIP_MV(873.5),
+     .I_STACK_UA(207.8), .I_KEEPER_UA(4.16), .T_SENSE_NS(0.162), .T_LATCH_NS(0.507),
+     .T_CLK_LATEN_NS(2.615), .T_LATEN_RD_NS(0.738)
+   ) u_regfile (.clk, .we, .wa, .wd, .re, .ra, .rd);
+
+The counters ``conflicts`` and ``window_violations`` inside the instance can be checked at the
+end of a test. Note that the cells power up unknown, so a word read before it is written
+returns X.
+
+Layout
+------
+
+.. figure:: column_layout.png
+
+   The drawn column: write driver at the left, cells 0 to 15, then sense and latch.
+
+The critical column is drawn by Magic Tcl scripts in ``layout/``, one a leaf block and one that
+stacks the write driver, sixteen cells at a 2.915 um pitch, the sense block and the latch. Its
+bounding rectangle is 6.40 x 65.07 um (416.45 um2, from gdstk). DRC, LVS and extraction pass in
+``signoff run signoff/column.toml``, where a read through the column alone takes 0.52, 0.88 and
+0.39 ns from the read word line to ``rd`` at tt, ss_cold and ff_hot. The table compares the
+drawn column with its schematic, the same netlist with no wiring
+(``signoff sim signoff/regfile.toml access --schematic`` on commit 94abd44, whose circuits the
+run above keeps).
+
+.. list-table:: Read access, schematic and extracted column (ns)
+   :header-rows: 1
+   :widths: 30 20 20
+
+   * - Corner, -40 C / 125 C
+     - Schematic column
+     - Extracted column
+   * - tt
+     - 1.87 / 1.93
+     - 2.05 / 2.12
+   * - ss_cold
+     - 3.23 / 3.00
+     - 3.54 / 3.28
+   * - ff_hot
+     - 1.31 / 1.43
+     - 1.46 / 1.58
+   * - sf_cold
+     - 2.90 / 2.46
+     - 3.19 / 2.70
+   * - fs_hot
+     - 2.56 / 2.46
+     - 2.81 / 2.70
+
+The other fifteen columns, the decoders, the control and the
+registers are not drawn yet, so the macro's area is not given.

@@ -4,14 +4,22 @@ rf16x16 is a 16-word by 16-bit register file for SKY130 with one write port and 
 port, built from 8T cells. It holds the telemetry and configuration space of a
 power-management chip: a sequencer writes one word while a host reads another in the same
 50 MHz cycle. It runs from 1.6 to 1.95 V over -40 to 125 C, and its main figure is zero bit
-errors with both ports active. Every block is a transistor circuit on the kit's devices. The
-critical column (sixteen cells, write driver, precharge and sense, output latch) is drawn in
-Magic, and every bench that holds it simulates its extraction; the decoders, the control block
-and the input registers are schematics.
+errors with both ports active. A March C- engine (`rf_bist`) in front of the macro lets the
+production tester screen weak cells at 1.6 V, and a real-number SystemVerilog model stands in
+for the macro in system simulation. Every block of the macro is a transistor circuit on the
+kit's devices. The critical column (sixteen cells, write driver, precharge and sense, output
+latch) is drawn in Magic, and every bench that holds it simulates its extraction. The
+decoders, the control block and the input registers are schematics.
+
+The datasheet, with ports, timing, curves, the test mode and the model, is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ## Block diagram
 
 ```
+ test_mode, start ─► rf_bist: March C- engine and input multiplexer ─► done, fail, fail_addr[3:0]
+ sys_* ports ──────►    │ we, wa, wd, re, ra                ▲ rd
+                        ▼                                   │
  clk ─────────► rf_ctrl ──► rclk, wl_en_w, wl_en_r, pre_b, lat_en
  we, wa[3:0] ─► rf_dff x5 ──► write decoder (rf_predec x2, rf_wldrv x16) ─► wwl[15:0]
  re, ra[3:0] ─► rf_dff x5 ──► read decoder  (rf_predec x2, rf_wldrv x16) ─► rwl[15:0]
@@ -24,139 +32,83 @@ and the input registers are schematics.
 The leaf cells are xschem schematics in `cells/`, and the drawn ones have a Magic Tcl script
 each in `layout/`. The column, the array, the decoders and the macro are SPICE in `spice/`,
 and the estimated wire loads of the undrawn blocks sit in `spice/rf_loads.spice`. The array is
-typed out by `scripts/gen_array.py`.
-
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| clk | input | 50 MHz clock, 50% duty; both ports sample at its rising edge |
-| we | input | write enable; with we low no write word line rises |
-| wa0..wa3 | input | write address |
-| wd0..wd15 | input | write data |
-| re | input | read enable; with re low no read word line rises and rd holds |
-| ra0..ra3 | input | read address |
-| rd0..rd15 | output | read data, valid from the access time until the next read cycle |
-| vdd, vss | supply | 1.6 to 1.95 V and ground |
-
-| Timing, at the pins | Min | Max | Unit |
-|---|---|---|---|
-| Input setup to the rising clk edge | 0.3 | | ns |
-| Input hold after the rising clk edge | 0.6 | | ns |
-| Read access, rising clk to rd | | 5 | ns |
-
-The input registers run on a buffered copy of clk that lags the pin by 0.2 to 0.4 ns, so the
-input window sits mostly after the edge. A register on the same clk that drives these inputs
-must hold its old output for 0.6 ns, which usually means hold buffers in the driving logic.
-A read and a write to the same address in one cycle is outside the contract.
-
-rd changes only where the data read changes. The output latch opens a short delay after the
-read word line rises, once the bitline has had time to discharge, so a 1 read after a 1 stays
-high through the cycle.
-
-## Operation
-
-At the rising edge of clk the 26 input registers capture both ports, and the decoders and
-write drivers settle behind them. `rf_ctrl` delays clk through a chain that outlasts register
-plus decode by at least 25% at every corner, and then raises the word-line enables. The write
-word line rises only with we, the read word line and the latch enable only with re. The read
-bitline is released from precharge just before the read word line rises. A stored 1
-discharges it through the two-transistor read stack and the skewed-inverter sense switches.
-The latch enable rises a two-inverter delay after the read word-line enable, and the
-transparent latch then passes the bit to rd. The falling edge of clk closes the word lines and
-the latch, and precharge restarts only after the read word line has fallen.
-
-The bitcells, flops and latches power up in an unknown state, so every bench writes or presets
-what it reads. With clk stopped low every register and latch holds its state statically.
+typed out by `scripts/gen_array.py`. The engine is `rtl/rf_bist.sv`, the model
+`model/rf16x16_model.sv`, and the engine's flow script is in `flow/`.
 
 ## Results
 
-Figures are from the run `signoff run signoff/regfile.toml` of 2026-12-25 on commit 94abd44
-(1036 s on 8 cores), except where a row names another run. Every bench that holds the column
-(access, read bitline, pattern, power, standby) simulates the extraction of the drawn column,
-with the decoders, control, registers and input window still schematic. signoff prints
-"met on the schematic" for such a mixed netlist and lists the undrawn blocks in its notes.
-The hold and write benches simulate the cell's schematic. Corners are tt (1.8 V, 27 C),
-ss_cold (1.6 V, -40 C), ff_hot (1.95 V, 125 C), sf_cold (1.6 V, -40 C) and fs_hot (1.6 V,
-125 C).
+Figures are from `make signoff` on commit ebd607b (2026-12-25, 8 cores): column ended SIGNOFF
+PASS and regfile SIGNOFF OPEN, with the power row its only failing row. Rows marked extracted
+simulate the extraction of the drawn column inside the schematic periphery (signoff labels
+such a mixed netlist "met on the schematic" and lists the undrawn blocks in its notes). Corners
+are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C), ff_hot (1.95 V, 125 C), sf_cold (1.6 V, -40 C)
+and fs_hot (1.6 V, 125 C).
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| Pattern write and read, both ports at 50 MHz (bit errors) | 0 | 0 | all five corners |
-| Read access, clk to latched rd | at most 5 ns | 3.54 ns (2.09 ns at tt) | ss_cold, -40 C |
-| Read-bitline margin above the sense trip, 15 leaking cells | at least 200 mV | 1008 mV | ff_hot |
-| Hold noise margin at 1.6 V, mean of 30 mismatch samples | at least 180 mV | 531 mV | sf_cold |
-| Hold noise margin at 1.6 V, sigma (stretch) | at most 50 mV | 31.8 mV | sf_cold |
-| Hold noise margin, worst mean less 4 sigma | at least 180 mV | 403 mV | |
-| Word-line write margin at 1.6 V, mean of 30 mismatch samples | at least 200 mV | 575 mV | fs_hot |
-| Word-line write margin at 1.6 V, sigma (stretch) | at most 50 mV | 28.9 mV | fs_hot |
-| Word-line write margin, worst mean less 4 sigma | at least 200 mV | 459 mV | |
-| Power, both ports at 50 MHz on random data | at most 250 uW | **282.5 uW, not met** | tt |
-| Standby current (stretch) | at most 5 uA | 0.76 uA | ff_hot |
-| Extracted access against the frozen reference (stretch) | at most 3.5% | **11.1%, not met** | tt |
-| Input setup at the pins | at most 0.3 ns | -0.08 ns | ss_cold |
-| Input hold at the pins | at most 0.6 ns | 0.44 ns | sf_cold |
-| Precharge restart after the read word line falls | at least 0 | 0.19 ns | tt |
-| Read enable over register plus decode delay | at least 1.25 | 1.34 | ff_hot |
-| Precharge release before the read word line rises | at least 0 | 0.22 ns | ff_hot |
-| Access run, reads that end wrong or dip in a 1 after 1 | 0 | 0 | all five corners |
-| Power run, wrong bits over all 16 addresses | 0 | 0 | tt |
-| Standby run, weak cells and wrong bits | 0 | 0 | ff_hot |
+| Row | Limit | Figure | Where | From |
+|---|---|---|---|---|
+| Pattern write and read, both ports at 50 MHz (bit errors) | 0 | 0 | all five corners | extracted |
+| Read access, clk to latched rd | at most 5 ns | 3.54 ns (2.09 ns at tt) | ss_cold, -40 C | extracted |
+| Read-bitline margin above the sense trip, 15 leaking cells | at least 200 mV | 1008 mV | ff_hot | extracted |
+| Hold noise margin at 1.6 V, mean of 30 mismatch samples | at least 180 mV | 531 mV | sf_cold | schematic |
+| Hold noise margin at 1.6 V, sigma (stretch) | at most 50 mV | 31.8 mV | sf_cold | schematic |
+| Hold noise margin, worst mean less 4 sigma | at least 180 mV | 403 mV | | schematic |
+| Word-line write margin at 1.6 V, mean of 30 mismatch samples | at least 200 mV | 575 mV | fs_hot | schematic |
+| Word-line write margin at 1.6 V, sigma (stretch) | at most 50 mV | 28.9 mV | fs_hot | schematic |
+| Word-line write margin, worst mean less 4 sigma | at least 200 mV | 459 mV | | schematic |
+| Power, both ports at 50 MHz on random data | at most 250 uW | **282.5 uW, not met** | tt | extracted |
+| Model against the transistors on read access | at most 10% | 5.9% | sf_cold | model |
+| March C- coverage of the injected faults | 100% | 100% (6784 faults) | | model |
+| Logic bench of the engine, failed checks | 0 | 0 | | Icarus |
+| Reset test, unknown outputs | 0 | 0 | | Icarus |
+| Engine's flow: routing and antenna violations | 0 | 0 | | OpenROAD |
+| Engine's flow: worst setup slack, slow / fast, 5% derate | at least 0 | 0.905 / 3.897 ns | | OpenROAD |
+| Engine's flow: worst hold slack, slow / fast, 5% derate | at least 0 | 0.633 / 0.194 ns | | OpenROAD |
+| Engine's flow: derate applied early and late | at least 5% | 5% | | OpenROAD |
+| Standby current (stretch) | at most 5 uA | 0.76 uA | ff_hot | extracted |
+| Extracted access against the frozen reference (stretch) | at most 3.5% | **11.1%, not met** | tt | extracted |
+| Input setup at the pins | at most 0.3 ns | -0.08 ns | ss_cold | schematic |
+| Input hold at the pins | at most 0.6 ns | 0.44 ns | sf_cold | schematic |
+| Precharge restart after the read word line falls | at least 0 | 0.19 ns | tt | extracted |
+| Read enable over register plus decode delay | at least 1.25 | 1.34 | ff_hot | schematic |
+| Precharge release before the read word line rises | at least 0 | 0.22 ns | ff_hot | extracted |
+| Access run, reads that end wrong or dip in a 1 after 1 | 0 | 0 | all five corners | extracted |
+| Power run, wrong bits over all 16 addresses | 0 | 0 | tt | extracted |
+| Standby run, weak cells and wrong bits | 0 | 0 | ff_hot | extracted |
 
 The last eight rows are the project's own, in `signoff/regfile.toml`. The write margin is the
 smaller of the two write directions of each sample, and the read enable guard takes the later
 of the new predecoded line rising and the old one falling. The mismatch rows use fixed seeds.
-The power row is on the pending list: see Power below.
 
-The drawn column and its schematic give these read figures. The schematic column is the same
-netlist with no wiring at all, run with `signoff sim signoff/regfile.toml access --schematic`
-at every corner and the read-bitline bench the same way at ff_hot, on commit 94abd44.
+The power row is out of reach by sizing and stays on the pending list (`signoff/pending`). The
+three attempts aimed at it are in doc/failures.rst: the write-driver pull-ups (295.9 to 288.6
+uW), the latch enable that removed the dip of rd (292.7 to 282.5 uW), and a trial of smaller
+precharge and latch-enable drivers (276.2 uW) that was not kept because it cost 0.41 ns of
+access at ss_cold. On the schematic column with estimated wires the power was 244.9 uW. The
+drawn column's wiring added about 50 uW across the groups, and every group now sits close to
+the switching energy of the loads it must drive. Reaching 250 uW needs a change of
+architecture, such as a read word line timed by a replica bitline so that the read bitline
+swings only to the sense trip. The breakdown is in the datasheet.
 
-| Corner | Access, schematic column (ns) | Access, extracted column (ns) |
-|---|---|---|
-| tt, -40 C / 125 C | 1.87 / 1.93 | 2.05 / 2.12 |
-| ss_cold, -40 C / 125 C | 3.23 / 3.00 | 3.54 / 3.28 |
-| ff_hot, -40 C / 125 C | 1.31 / 1.43 | 1.46 / 1.58 |
-| sf_cold, -40 C / 125 C | 2.90 / 2.46 | 3.19 / 2.70 |
-| fs_hot, -40 C / 125 C | 2.56 / 2.46 | 2.81 / 2.70 |
-| Read-bitline margin at ff_hot | 1008 mV | 1008 mV |
+### Model
 
-![Read cycles at typical](doc/read_cycle.png)
+The model's parameters come from block decks run at each corner by `scripts/model_bench.py`:
+the controller with its loads, the decoder and word-line driver with the row load, the column
+(read-stack and keeper currents over the swing to the sense trip, the read-bitline capacitance
+from two opposite charge ramps, the trip, the sense delay at the in-circuit bitline slope) and
+the latch into the rd load. The same bench runs the transistor read path (the access bench's
+circuit and reads) only to compare, and then the model in Icarus with the parameters found.
 
-The read of row 12 is a 1 after a 1, and rd stays high through it: the latch opens only
-after the bitline has had time to discharge. Before that change (commit 165fd24) rd dipped
-for 0.36 ns at tt. The plot is made by `make plots` (`scripts/plot_read_cycle.py` on the
-access bench at tt).
+| Corner | t_clk_wlen (ns) | t_wlen_rwl (ns) | c_rbl (fF) | dv_trip (mV) | i_stack (uA) | i_keeper (uA) | t_sense (ns) | t_latch (ns) | t_clk_laten (ns) | t_laten_rd (ns) | Model (ns) | Transistors (ns) | Error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.162 | 0.351 | 28.08 | 965 | 292.7 | 7.41 | 0.101 | 0.274 | 1.536 | 0.402 | 1.984 | 2.094 | 5.3% |
+| ss_cold | 1.986 | 0.553 | 28.08 | 873 | 207.8 | 4.16 | 0.162 | 0.507 | 2.615 | 0.738 | 3.353 | 3.542 | 5.3% |
+| ff_hot | 0.879 | 0.285 | 27.80 | 1008 | 346.2 | 9.55 | 0.076 | 0.185 | 1.150 | 0.274 | 1.509 | 1.577 | 4.3% |
+| sf_cold | 1.778 | 0.513 | 25.73 | 997 | 272.7 | 3.95 | 0.139 | 0.432 | 2.416 | 0.582 | 2.998 | 3.186 | 5.9% |
+| fs_hot | 1.504 | 0.453 | 29.96 | 701 | 163.7 | 5.04 | 0.148 | 0.339 | 1.935 | 0.548 | 2.575 | 2.698 | 4.6% |
 
-### Power
-
-On the extracted column the power at tt is 282.5 uW against the 250 uW row, and the row is on
-the pending list. It was 244.9 uW on the schematic column with its estimated wire loads
-(`signoff sim signoff/regfile.toml power --corner tt` on commit abe0ca8). The drawn column is
-6.4 um wide and holds about 51 fF of row wire and 34 fF of bitline a column, and the internal
-nodes of its write driver, sense and latch carry wire that the schematic never had. Cutting
-the write driver's pull-ups to 1.0 um brought 295.9 uW down to 288.6 uW, the sizing loop's
-wider read stack then added 4 uW, and opening the latch after the bitline discharge, which
-removed the dip of rd, saved 10 uW. The attempts and the levers left are in doc/failures.rst.
-
-| Group | Schematic column (uW) | Extracted column (uW) |
-|---|---|---|
-| Control and clock buffer (`rf_ctrl`) | 49.6 | 60.2 |
-| Precharge and sense | 41.2 | 58.3 |
-| Write drivers | 46.5 | 48.6 |
-| Decoders and word-line drivers | 38.9 | 47.0 |
-| Input registers (26 `rf_dff`) | 36.3 | 39.4 |
-| Output latches | 28.0 | 23.0 |
-| Cells | 4.3 | 5.9 |
-| Total (the power row) | 244.9 | 282.5 |
-| Input pins, apart | 5.4 | 5.4 |
-
-The power row counts the macro's own supply. The charge drawn through its 27 input pins comes
-from the driving logic's supply, so it is printed apart (`power.p_pins_uw`) as the input
-drivers' supply less that of an unloaded twin set of drivers on the same sources. Each input
-changes at most once a cycle, at mid-cycle, on random data and addresses from a seeded file.
-
-Of the 0.76 uA standby current at ff_hot, the cells draw 0.43 uA and the periphery 0.33 uA.
+The model is 4 to 6% fast at every corner. Its bitline term starts the full stack current at
+the word line's half-supply point, while the word line is still rising for another 0.2 to 0.3
+ns, so the modelled discharge takes about half of the transistors' time.
 
 ### Mismatch
 
@@ -180,26 +132,6 @@ sigma, a tail somewhat heavier than Gaussian, but fs_hot has the largest hold ma
 three and that sample still holds 543 mV. The write runs' lowest samples sit 0.03 to 0.22 sigma
 further out than a Gaussian tail. The worst 30-sample figures in CI (403 and 459 mV) sit below
 the 1000-sample ones (429 and 478 mV), so the CI extrapolation is not optimistic here.
-
-### Layout
-
-![Column layout](doc/column_layout.png)
-
-The critical column is drawn by Magic Tcl scripts in `layout/`: one a leaf block (`rf_bitcell`,
-`rf_wdrv`, `rf_rdsense`, `rf_olatch`) and `rf_column.tcl`, which stacks the write driver,
-sixteen cells at a 2.915 um pitch, the sense block and the latch. Devices come from the kit's
-Magic generators, and the scripts paint every wire. The column is 6.4 um wide, with the bitlines
-and supplies on vertical met2 tracks (wbl, vcell, wblb, vss, rbl from the left, so vss and
-spacing keep rbl away from the write bitlines) and the word lines, `pre_b` and `lat_en` on
-horizontal met1 across the full width. `make layout` writes the GDS into build/, and
-`signoff run signoff/column.toml` checks DRC in the kit's KLayout deck and Magic's full rules,
-LVS, the extraction, and a read through the column alone at tt, ss_cold and ff_hot (0.52,
-0.88 and 0.39 ns from the read word line to rd, against 1.8 ns; SIGNOFF PASS on commit
-165fd24). Its bounding rectangle is 6.40 x
-65.07 um, 416.45 um2 (gdstk, `scripts/plot_layout.py`).
-
-The estimated wires of the undrawn periphery take the extracted word line's 0.25 fF/um and the
-drawn pitch (`spice/rf_loads.spice`).
 
 ### Layout-aware sizing
 
@@ -227,11 +159,16 @@ From step 8 no move changed the access time by 1 ps, and the tie went to the sma
 The rest of the gap is the extracted wiring of the sense, latch and word line, which the three
 groups cannot move (doc/failures.rst).
 
-### Not built yet
+### Planted faults
 
-Rows of the specification still open are listed in `signoff/pending` with their figures and
-reasons, and CI prints that list: the power row, the real-number model and its agreement with
-the transistors, the March C- engine with its benches and coverage, and the OpenROAD flow.
+Four planted faults are patches in `tests/faults/` that signoff applies to a copy of the
+project. In `signoff/column.toml` the read stack's lower gate on qb, once in the cell's
+schematic and once in its layout, must be caught by LVS. In `signoff/regfile.toml` the
+latch-enable NOR's upper pull-up left at its 0.42 um minimum must fail read_access (it moves
+the model's clk-to-lat_en parameter at ss_cold from 2.62 to 4.00 ns, and the access time at
+ss_cold, -40 C to 5.34 ns), and the engine's second background left at 0x0000 must fail
+bist_coverage (it misses the 960 coupling faults inside a word that the 0x5555 background
+finds). All four were caught in the run above.
 
 There is no feedback amplifier and no self-biased block in the macro, so no stability or
 start-up bench applies.
@@ -242,16 +179,16 @@ The project needs the `signoff` command, which holds every figure to the specifi
 limits (`signoff/regfile.limits.toml`, a locked copy) and to the project's own rows. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. There are two configurations:
 `signoff/regfile.toml` (kind models) holds every row of the specification on the whole
-macro's benches, and `signoff/column.toml` (kind analog) judges the drawn column's DRC, LVS
-and extraction, with a read row on the column alone and the two planted faults (the read
-stack's lower gate on qb, once in the cell's schematic and once in its layout), which its LVS
-must catch. Today regfile ends SIGNOFF OPEN, with every failing row on the pending list, and
-column ends SIGNOFF PASS.
+macro's benches, the model's bench, the engine's logic bench, coverage run and flow, and
+`signoff/column.toml` (kind analog) judges the drawn column's DRC, LVS and extraction, with a
+read row on the column alone. Today regfile ends SIGNOFF OPEN, with only the power row failing
+and listed in `signoff/pending`, and column ends SIGNOFF PASS.
 
 ## Getting started
 
-The machine needs ngspice, xschem, Magic, the sky130A PDK under `$PDK_ROOT` and `signoff`.
-Missing apt tools and the Python packages are installed by the commands below.
+The machine needs ngspice, xschem, Magic, Icarus Verilog, Yosys with read_slang, OpenROAD with
+its flow scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT` and `signoff`. Missing
+apt tools and the Python packages are installed by the commands below.
 
 ```
 make pattern    # main job: the whole macro writes and reads its pattern at typical
@@ -259,19 +196,22 @@ make test       # tests, netlists, layout and the whole sign-off (what CI runs)
 ```
 
 `make bench BENCH=access CORNER=ss_cold` runs one bench at one corner while working, and
-`make layout` draws the column into build/layout. Longer runs are make targets outside CI:
-`make mc` (the 1000-sample mismatch run), `make sizing` (the sizing loop, which rewrites the
-group table, the schematics and `sizing/loop_record.csv`) and `make plots`. `make freeze`
-wrote the schematic access time at typical into `sizing/reference.toml` before the first
-layout, and is not run again.
+`make layout` draws the column into build/layout. `make model CORNER=sf_cold`, `make logic`,
+`make coverage` and `make flow` run the model's bench, the engine's logic bench, its coverage
+run and its flow alone. Longer runs are make targets outside CI: `make mc` (the 1000-sample
+mismatch run), `make sizing` (the sizing loop, which rewrites the group table, the schematics
+and `sizing/loop_record.csv`) and `make plots` (the datasheet's curves; it runs a power bench
+of about 11 minutes). `make freeze` wrote the schematic access time at typical into
+`sizing/reference.toml` before the first layout, and is not run again.
 
-In the sign-off run above, each whole-macro run took, on one thread: pattern 245 to 279 s
-(263 s at ss_cold), power 760 s, standby 232 s and the input-window bench 197 to 217 s. The
-whole `signoff run` of regfile took 1036 s on 8 cores, and that of column about a minute. The
-whole `.ci/run`, with an empty HOME in a fresh clone of commit 41f8538, passed in 1011 s on 8
-cores (column SIGNOFF PASS, regfile SIGNOFF OPEN with only pending rows failing).
+In the sign-off run above, each long run took, on one thread: pattern 270 to 292 s, power
+656 s, standby 194 s, the input-window bench 165 to 171 s and the model bench 49 to 52 s a
+corner. The flow took about 100 s on two cores, the coverage run about 15 s. The whole `signoff
+run` of regfile took about 1000 s on 8 cores (spec 948 s, faults 55 s). The whole `.ci/run`,
+with an empty HOME in a fresh clone, is timed at the end of this section once it has run.
 
 ## Documents
 
-`doc/design_review.rst` lists the findings of the design review and what covers each one.
-`doc/failures.rst` keeps each design failure met so far, with its cause and fix.
+`doc/datasheet.rst` is the datasheet. `doc/design_review.rst` lists the findings of the design
+review and what covers each one. `doc/failures.rst` keeps each design failure met so far, with
+its cause and fix.
