@@ -208,7 +208,8 @@ In the sign-off run above, each long run took, on one thread: pattern 270 to 292
 656 s, standby 194 s, the input-window bench 165 to 171 s and the model bench 49 to 52 s a
 corner. The flow took about 100 s on two cores, the coverage run about 15 s. The whole `signoff
 run` of regfile took about 1000 s on 8 cores (spec 948 s, faults 55 s). The whole `.ci/run`,
-with an empty HOME in a fresh clone, is timed at the end of this section once it has run.
+with an empty HOME in a fresh clone of commit 460a472, passed in 991 s on 8 cores (218 tests
+passed, column SIGNOFF PASS, regfile SIGNOFF OPEN with only the power row failing).
 
 ## Documents
 
