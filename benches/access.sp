@@ -17,15 +17,8 @@
 + v(xcol.xcell12.q)={vdd} v(xcol.xcell12.qb)=0 v(xcol.xcell13.q)=0 v(xcol.xcell13.qb)={vdd}
 + v(xcol.xcell14.q)=0 v(xcol.xcell14.qb)={vdd} v(xcol.xcell15.q)=0 v(xcol.xcell15.qb)={vdd}
 
-* clk edges at 5, 25, 45, 65 and 85 ns; reads of rows 3, 7, 12 and 15
-vs_clk s_clk 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 9.9n 20n)
-vs_re s_re 0 {vdd}
-vs_ra0 s_ra0 0 pwl(0 {vdd} 34.95n {vdd} 35.05n 0 54.95n 0 55.05n {vdd})
-vs_ra1 s_ra1 0 pwl(0 {vdd} 34.95n {vdd} 35.05n 0 54.95n 0 55.05n {vdd})
-vs_ra2 s_ra2 0 pwl(0 0 14.95n 0 15.05n {vdd})
-vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
-
-.tran 0.1n 85n
+* reads of rows 3, 7, 12 and 15 at the clk edges of 5 to 85 ns
+.include $ROOT/benches/access_reads.spice
 .save v(clk) v(rd) v(wl_en_r) v(rclk) v(pre_b) v(lat_en) v(xcol.rbl) v(xcol.sout)
 + v(rwl7) v(rwl12) v(rwl15) v(ra_q1) v(xrdec.py0) v(xrdec.py1) v(xrdec.py3)
 + v(xrdec.xpx.a0b) v(xrdec.xpx.a1b)

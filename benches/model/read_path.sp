@@ -9,15 +9,8 @@
 * rows 7 and 12 hold 1, every other row 0
 @STATE@
 
-* clk edges at 5, 25, 45, 65 and 85 ns; reads of rows 3, 7, 12 and 15
-vs_clk s_clk 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 9.9n 20n)
-vs_re s_re 0 {vdd}
-vs_ra0 s_ra0 0 pwl(0 {vdd} 34.95n {vdd} 35.05n 0 54.95n 0 55.05n {vdd})
-vs_ra1 s_ra1 0 pwl(0 {vdd} 34.95n {vdd} 35.05n 0 54.95n 0 55.05n {vdd})
-vs_ra2 s_ra2 0 pwl(0 0 14.95n 0 15.05n {vdd})
-vs_ra3 s_ra3 0 pwl(0 0 34.95n 0 35.05n {vdd})
-
-.tran 0.1n 85n
+* reads of rows 3, 7, 12 and 15 at the clk edges of 5 to 85 ns
+.include @ROOT@/benches/access_reads.spice
 
 * clk to rd for the reads that change rd, last crossing before the falling clk
 .meas tran edge1 when v(clk)='vdd/2' rise=2
