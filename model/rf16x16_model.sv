@@ -47,8 +47,6 @@ module rf16x16_model #(
   // a 0 leaves rbl high, so rd falls once the latch opens
   localparam real T_READ_ZERO_NS = T_CLK_LATEN_NS + T_LATEN_RD_NS;
 
-  localparam real T_ACCESS_NS = (T_READ_ONE_NS > T_READ_ZERO_NS) ? T_READ_ONE_NS : T_READ_ZERO_NS;
-
   logic [15:0] mem [16];
   logic [15:0] read_word;
 
