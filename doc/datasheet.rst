@@ -314,33 +314,132 @@ use 30 fixed-seed samples at every corner in CI. A run of 1000 samples (``make m
 abe0ca8) gave 429 mV for the hold margin's mean less 4 sigma and 478 mV for the write margin's.
 The power row is out of reach by sizing, and its three attempts are in the failure notes.
 
-.. list-table:: Power by block group at tt (uW)
+.. list-table:: Power by supply group at tt, both ports active at 50 MHz on random data
    :header-rows: 1
-   :widths: 50 20
+   :widths: 22 11 37 10 10 10
 
-   * - Group
-     - Power
-   * - Control and clock buffer (``rf_ctrl``)
+   * - Group (supply)
+     - Switched per cycle (fF)
+     - Activity on random data
+     - C V\ :sup:`2` f (uW)
+     - Budget (uW)
+     - Measured (uW), ebd607b
+   * - Control and register clock (``vctrl``)
+     - 350
+     - ``rclk`` with the 26 flop clocks (114 fF), ``lat_en`` (72 fF), ``pre_b`` (62 fF), the
+       enables and the delay chain, each once a cycle
+     - 56.7
+     - 50
      - 60.2
-   * - Precharge and sense
+   * - Precharge and sense (``vrs``)
+     - 299
+     - ``rbl`` (28.4 fF) and ``sout`` in the half of the columns that read a 1, and the latch
+       node where ``rd`` rises
+     - 48.5
+     - 40
      - 58.3
-   * - Write drivers
+   * - Write drivers (``vwd``)
+     - 227
+     - ``wbl`` (19.2 fF) or ``wblb`` (21.9 fF) and one inner node in the half of the columns
+       whose data changes
+     - 36.7
+     - 46
      - 48.6
-   * - Decoders and word-line drivers
+   * - Decoders and word lines (``vdec``)
+     - 283
+     - one write and one read word line a cycle (57 and 50 fF), one enabled predecoded line
+       a port, the other predecoded lines when their address bits move, the address inverters
+     - 45.9
+     - 44
      - 47.0
-   * - Input registers (26 ``rf_dff``)
+   * - Input registers (``vreg``)
+     - 204
+     - the 26 local clock inverters once a cycle, and the slave and output of the 24 data and
+       address flops whose input changes
+     - 33.1
+     - 29
      - 39.4
-   * - Output latches
+   * - Output latches (``vlat``)
+     - 132
+     - the 16 local enable inverters once a read, and ``rd`` (12.7 fF with its load) where the
+       word read changes
+     - 21.3
+     - 14
      - 23.0
-   * - Cells
+   * - Cells (``vcell``)
+     - 33
+     - one node of each of the 8 cells that a write flips
+     - 5.3
+     - 7
      - 5.9
+   * - Replica bitline
+     -
+     - not in this design
+     -
+     - 5
+     -
    * - Total
+     - 1528
+     -
+     - 247.6
+     - 235
      - 282.5
+   * - Input pins (apart)
+     - 37
+     - ``clk`` once a cycle, the data and address pins that change, and the flops' master nodes
+       behind them
+     - 5.9
+     -
+     - 5.4
 
 Each group is fed from its own supply in the power bench. Inputs change once a cycle at
 mid-cycle on random data and addresses, every address is written and read, and the charge into
-the input pins comes from the driving logic's supply, so it is printed apart. Of the 0.76 uA
-standby current at ff_hot the cells draw 0.43 uA and the periphery 0.33 uA.
+the input pins comes from the driving logic's supply, so it is printed apart. The budget
+column is the second power budget of the architecture (rf16x16: architecture, section Budgets),
+which adds a group for the replica bitline. The measured column is the power run of commit
+ebd607b (``make signoff``), and a run at tt on commit 7e9b54c (``signoff sim
+signoff/regfile.toml power --corner tt``) gave the same figures.
+
+The switched capacitance of a group is the sum, over the nets that its supply charges, of each
+net's capacitance times the number of times that net charges from 0 to vdd in a cycle. For
+example, the register clock charges once a cycle, each of the 16 read word lines once in 16
+reads, ``rbl`` in the half of the columns that read a 1, and ``wbl`` or ``wblb`` in the half of
+the columns whose data changes. A net behind a pass gate is charged by the supply of the net
+that drives it, so the latch node counts with the sense and the flops' master nodes with the
+pins. The activity of every net is listed in ``benches/budget/activity.toml``.
+
+We measure every net's capacitance rather than sum it by hand. ``scripts/power_budget.py``
+flattens the power bench's circuit, with the extracted column and the estimated wires of
+``spice/rf_loads.spice``, and ramps each net of the macro from 0 to vdd and back in one ngspice
+deck at tt. Every device on the net keeps its kit model, with its other terminals held where
+it is off, so the charge holds the gate, junction and overlap capacitance as well as the
+wiring. The capacitances and C V\ :sup:`2` f in the table are from ``python3
+scripts/power_budget.py`` on the circuit of commit 7e9b54c, which is that of ebd607b. As a check, ``rbl`` comes out at 28.4 fF, against
+28.08 fF from the model bench of the ebd607b sign-off.
+
+C V\ :sup:`2` f accounts for 247.6 of the 282.5 uW. The other 35 uW is crowbar and
+short-circuit current, and it is large in three groups: the write drivers (11.9 uW, a quarter
+of the group), precharge and sense (9.8 uW) and the input registers (6.3 uW). Part of the
+first two comes from the bench's own data, because its 16 seeded cycles change 55.4% of the
+write-data bits and read 53.5% ones against the half assumed here. Scaled by those rates,
+C V\ :sup:`2` f grows by about 4 uW in the write drivers and 3 uW in the sense group. The other
+groups are within 4 uW of C V\ :sup:`2` f. The pins' figure holds the input drivers' own output
+capacitance, which the bench cancels with twin drivers, so it reads above the measured one.
+
+The table also shows where the second budget must come from. C V\ :sup:`2` f alone is over
+budget in every group but the write drivers and the cells, so removing crowbar current cannot
+reach 235 uW. The savings must come from lighter loads and fewer charges, such as a read
+bitline that swings only to the sense trip, latches in place of the input flops, and shared
+enable phases in place of the 16 local latch inverters (52 fF a read).
+
+After a change of the circuit, run ``make netlist layout`` and ``signoff extract
+signoff/column.toml rf_column``, then ``python3 scripts/power_budget.py`` with ``PDK_ROOT`` set.
+It measures every net again and prints the table with a line for each entry of the activity
+list, and ``--measured`` adds the figures of a power run from its ``run.log``. It stops on any
+net of the macro that the activity list does not cover and on any entry that no longer matches
+a net, so the list must follow the circuit.
+
+Of the 0.76 uA standby current at ff_hot the cells draw 0.43 uA and the periphery 0.33 uA.
 
 Curves
 ------
