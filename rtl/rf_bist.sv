@@ -166,7 +166,9 @@ module rf_bist (
       state_d = Idle;
   end
 
-  assign mismatch = (rd != expect_data_q);
+  // An unknown read word must fail in simulation too, so the compare is a case inequality;
+  // synthesis treats it as the plain one
+  assign mismatch = (rd !== expect_data_q);
 
   // rising-edge inputs; reset is asserted at once and released at a rising edge, so the
   // falling-edge registers leave reset half a cycle after it

@@ -438,6 +438,21 @@ module rf_bist_tb;
     check(fail_op > MarchOps / 2,
           $sformatf("cfid_rise_1 w6.b4 -> w6.b5 failed at operation %0d, before the 0x5555 pass", fail_op));
     u_macro.inject('0);
+
+    // A read that returns an unknown word: word 15 made unknown before the final c(r0)
+    fork
+      run_march(1'b0, 1'b0, done_edge, fail_edge, fail_op);
+      begin
+        @(negedge clk);
+        for (int edge_count = 0; edge_count < EdgeLimit && op_index < MarchOps - 4; edge_count++)
+          @(negedge clk);
+        #1;
+        u_macro.u_model.mem[15] = 'x;
+      end
+    join
+    check(done_edge == RunEdges, $sformatf("unknown-read run: done at falling edge %0d", done_edge));
+    check(fail === 1'b1 && fail_addr === 4'd15,
+          $sformatf("unknown word 15: fail %b fail_addr %0d, expected 1 and 15", fail, fail_addr));
     march_check_data = 1'b1;
 
     // A run aborted by a one-cycle exit issues no further operation and reports nothing. The
