@@ -3,6 +3,7 @@
 .include $ROOT/spice/rf_loads.spice
 .include $ROOT/spice/rf_dec4x16.spice
 .include $ROOT/spice/rf_column.spice
+.include $ROOT/spice/rf_replica.spice
 .include $ROOT/spice/rf_array.spice
 .include $ROOT/spice/rf16x16.spice
 .include $ROOT/benches/core_supplies.spice

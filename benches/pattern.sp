@@ -3,6 +3,7 @@
 .include $ROOT/spice/rf_loads.spice
 .include $ROOT/spice/rf_dec4x16.spice
 .include $ROOT/spice/rf_column.spice
+.include $ROOT/spice/rf_replica.spice
 .include $ROOT/spice/rf_array.spice
 .include $ROOT/spice/rf16x16.spice
 
@@ -21,5 +22,19 @@ xdut clk we wa0 wa1 wa2 wa3
 
 * sequence, samples at 5 ns and at the end of each read cycle, and the error count
 .include $ROOT/tests/cases/pattern.spice
+
+* the input latches open only once the word lines are off: the written row's wwl, and in cycles
+* 1 and 2 the read row's rwl, below 0.1 vdd before rclk falls through 0.9 vdd after clk falls
+.save v(xdut.xcore.wwl10) v(xdut.xcore.wwl5) v(xdut.xcore.rwl10) v(xdut.xcore.rclk)
+.meas tran wwl10_off0 when v(xdut.xcore.wwl10)='0.1 * vdd' fall=1 td=5n
+.meas tran wwl5_off1 when v(xdut.xcore.wwl5)='0.1 * vdd' fall=1 td=25n
+.meas tran wwl5_off2 when v(xdut.xcore.wwl5)='0.1 * vdd' fall=1 td=45n
+.meas tran rwl10_off1 when v(xdut.xcore.rwl10)='0.1 * vdd' fall=1 td=25n
+.meas tran rwl10_off2 when v(xdut.xcore.rwl10)='0.1 * vdd' fall=1 td=45n
+.meas tran open0 when v(xdut.xcore.rclk)='0.9 * vdd' fall=1 td=14.5n
+.meas tran open1 when v(xdut.xcore.rclk)='0.9 * vdd' fall=1 td=34.5n
+.meas tran open2 when v(xdut.xcore.rclk)='0.9 * vdd' fall=1 td=54.5n
+.meas tran capture_gap_ns param='min(open0 - wwl10_off0, min(min(open1 - wwl5_off1, open2 - wwl5_off2),
++ min(open1 - rwl10_off1, open2 - rwl10_off2))) * 1e9'
 
 .end

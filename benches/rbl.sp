@@ -4,6 +4,7 @@
 .include $ROOT/spice/rf_groups.spice
 .include $ROOT/spice/rf_dec4x16.spice
 .include $ROOT/spice/rf_column.spice
+.include $ROOT/spice/rf_replica.spice
 .include $ROOT/benches/read_path.spice
 
 * rows 0 to 14 hold 1, so their read stacks leak with rwl low

@@ -16,34 +16,36 @@ xdrive_ra3 s_ra3 0 0 vb vb ra3 sky130_fd_sc_hd__buf_2
 xdrive_idle 0 0 0 vb vb idle sky130_fd_sc_hd__buf_2
 
 * timing and registers; the write port stays idle
-xctrl clk we_q re_q rclk wl_en_w wl_en_r pre_b lat_en vdd 0 rf_ctrl
+xctrl clk we_q re_q rdone rclk rclk_b wl_en_w wl_en_r pre_b lat_en rwlr vdd 0 rf_ctrl
 xwire_rclk rclk 0 rf_wire_rclk
-xreg_re re rclk re_q vdd 0 rf_dff
-xreg_ra0 ra0 rclk ra_q0 vdd 0 rf_dff
-xreg_ra1 ra1 rclk ra_q1 vdd 0 rf_dff
-xreg_ra2 ra2 rclk ra_q2 vdd 0 rf_dff
-xreg_ra3 ra3 rclk ra_q3 vdd 0 rf_dff
-xreg_we idle rclk we_q vdd 0 rf_dff
-xreg_wa0 idle rclk wa_q0 vdd 0 rf_dff
-xreg_wa1 idle rclk wa_q1 vdd 0 rf_dff
-xreg_wa2 idle rclk wa_q2 vdd 0 rf_dff
-xreg_wa3 idle rclk wa_q3 vdd 0 rf_dff
-xreg_wd0 idle rclk wd_q0 vdd 0 rf_dff
-xreg_wd1 idle rclk wd_q1 vdd 0 rf_dff
-xreg_wd2 idle rclk wd_q2 vdd 0 rf_dff
-xreg_wd3 idle rclk wd_q3 vdd 0 rf_dff
-xreg_wd4 idle rclk wd_q4 vdd 0 rf_dff
-xreg_wd5 idle rclk wd_q5 vdd 0 rf_dff
-xreg_wd6 idle rclk wd_q6 vdd 0 rf_dff
-xreg_wd7 idle rclk wd_q7 vdd 0 rf_dff
-xreg_wd8 idle rclk wd_q8 vdd 0 rf_dff
-xreg_wd9 idle rclk wd_q9 vdd 0 rf_dff
-xreg_wd10 idle rclk wd_q10 vdd 0 rf_dff
-xreg_wd11 idle rclk wd_q11 vdd 0 rf_dff
-xreg_wd12 idle rclk wd_q12 vdd 0 rf_dff
-xreg_wd13 idle rclk wd_q13 vdd 0 rf_dff
-xreg_wd14 idle rclk wd_q14 vdd 0 rf_dff
-xreg_wd15 idle rclk wd_q15 vdd 0 rf_dff
+xwire_rclk_b rclk_b 0 rf_wire_rclk
+xwire_rwlr rwlr 0 rf_wire_regq
+xreg_re re rclk rclk_b re_q vdd 0 rf_dlat
+xreg_ra0 ra0 rclk rclk_b ra_q0 vdd 0 rf_dlat
+xreg_ra1 ra1 rclk rclk_b ra_q1 vdd 0 rf_dlat
+xreg_ra2 ra2 rclk rclk_b ra_q2 vdd 0 rf_dlat
+xreg_ra3 ra3 rclk rclk_b ra_q3 vdd 0 rf_dlat
+xreg_we idle rclk rclk_b we_q vdd 0 rf_dlat
+xreg_wa0 idle rclk rclk_b wa_q0 vdd 0 rf_dlat
+xreg_wa1 idle rclk rclk_b wa_q1 vdd 0 rf_dlat
+xreg_wa2 idle rclk rclk_b wa_q2 vdd 0 rf_dlat
+xreg_wa3 idle rclk rclk_b wa_q3 vdd 0 rf_dlat
+xreg_wd0 idle rclk rclk_b wd_q0 vdd 0 rf_dlat
+xreg_wd1 idle rclk rclk_b wd_q1 vdd 0 rf_dlat
+xreg_wd2 idle rclk rclk_b wd_q2 vdd 0 rf_dlat
+xreg_wd3 idle rclk rclk_b wd_q3 vdd 0 rf_dlat
+xreg_wd4 idle rclk rclk_b wd_q4 vdd 0 rf_dlat
+xreg_wd5 idle rclk rclk_b wd_q5 vdd 0 rf_dlat
+xreg_wd6 idle rclk rclk_b wd_q6 vdd 0 rf_dlat
+xreg_wd7 idle rclk rclk_b wd_q7 vdd 0 rf_dlat
+xreg_wd8 idle rclk rclk_b wd_q8 vdd 0 rf_dlat
+xreg_wd9 idle rclk rclk_b wd_q9 vdd 0 rf_dlat
+xreg_wd10 idle rclk rclk_b wd_q10 vdd 0 rf_dlat
+xreg_wd11 idle rclk rclk_b wd_q11 vdd 0 rf_dlat
+xreg_wd12 idle rclk rclk_b wd_q12 vdd 0 rf_dlat
+xreg_wd13 idle rclk rclk_b wd_q13 vdd 0 rf_dlat
+xreg_wd14 idle rclk rclk_b wd_q14 vdd 0 rf_dlat
+xreg_wd15 idle rclk rclk_b wd_q15 vdd 0 rf_dlat
 
 * register outputs that reach the read path and the column
 xwire_re_q re_q 0 rf_wire_regq
@@ -60,6 +62,10 @@ xwdec wa_q0 wa_q1 wa_q2 wa_q3 wl_en_w
 xrdec ra_q0 ra_q1 ra_q2 ra_q3 wl_en_r
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + vdd 0 rf_dec4x16
+
+* replica bitline
+xreplica rwlr pre_b rblr rdone vdd 0 rf_replica
+xwire_rblr rblr 0 rf_wire_bitline
 
 * column under test
 xcol wd_q0 pre_b lat_en rd

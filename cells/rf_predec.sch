@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {address complements} 40 -640 0 0 0.4 0.4 {}
+T {address inputs at half size: the input latches are open while clk is low, so the address decodes long before wl_en rises} 40 -670 0 0 0.25 0.25 {}
 T {one NAND3 per output; en sits next to the output node, the fastest input, as it arrives last} 40 -600 0 0 0.25 0.25 {}
 T {y0: a1 a0 = 00 and en} 560 -560 0 0 0.4 0.4 {}
 T {y1: a1 a0 = 01 and en} 1200 -560 0 0 0.4 0.4 {}
@@ -23,7 +24,7 @@ C {devices/iopin.sym} 3220 -350 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 3220 -320 0 0 {name=p9 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -480 0 0 {name=M1
 L=0.2
-W=1.68
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -38,7 +39,7 @@ C {devices/lab_pin.sym} 120 -450 0 0 {name=l3 lab=a0b}
 C {devices/lab_pin.sym} 120 -480 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -360 0 0 {name=M2
 L=0.15
-W=0.84
+W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -53,7 +54,7 @@ C {devices/lab_pin.sym} 120 -330 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 120 -360 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -480 0 0 {name=M3
 L=0.2
-W=1.68
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -68,7 +69,7 @@ C {devices/lab_pin.sym} 320 -450 0 0 {name=l11 lab=a1b}
 C {devices/lab_pin.sym} 320 -480 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -360 0 0 {name=M4
 L=0.15
-W=0.84
+W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -83,7 +84,7 @@ C {devices/lab_pin.sym} 320 -330 0 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 -360 0 1 {name=l16 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 560 -480 0 0 {name=M5
 L=0.2
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -98,7 +99,7 @@ C {devices/lab_pin.sym} 580 -450 0 0 {name=l19 lab=n0}
 C {devices/lab_pin.sym} 580 -480 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -480 0 0 {name=M6
 L=0.2
-W=1.26
+W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -113,7 +114,7 @@ C {devices/lab_pin.sym} 720 -450 0 0 {name=l23 lab=n0}
 C {devices/lab_pin.sym} 720 -480 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 840 -480 0 0 {name=M7
 L=0.2
-W=1.26
+W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -143,7 +144,7 @@ C {devices/lab_pin.sym} 580 -330 0 0 {name=l31 lab=s0a}
 C {devices/lab_pin.sym} 580 -360 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -240 0 0 {name=M9
 L=0.15
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -158,7 +159,7 @@ C {devices/lab_pin.sym} 580 -210 0 0 {name=l35 lab=s0b}
 C {devices/lab_pin.sym} 580 -240 0 1 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 560 -120 0 0 {name=M10
 L=0.15
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -203,7 +204,7 @@ C {devices/lab_pin.sym} 1020 -330 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1020 -360 0 1 {name=l48 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -480 0 0 {name=M13
 L=0.2
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -218,7 +219,7 @@ C {devices/lab_pin.sym} 1220 -450 0 0 {name=l51 lab=n1}
 C {devices/lab_pin.sym} 1220 -480 0 1 {name=l52 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -480 0 0 {name=M14
 L=0.2
-W=1.26
+W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -233,7 +234,7 @@ C {devices/lab_pin.sym} 1360 -450 0 0 {name=l55 lab=n1}
 C {devices/lab_pin.sym} 1360 -480 0 1 {name=l56 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -480 0 0 {name=M15
 L=0.2
-W=1.26
+W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -263,7 +264,7 @@ C {devices/lab_pin.sym} 1220 -330 0 0 {name=l63 lab=s1a}
 C {devices/lab_pin.sym} 1220 -360 0 1 {name=l64 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -240 0 0 {name=M17
 L=0.15
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -278,7 +279,7 @@ C {devices/lab_pin.sym} 1220 -210 0 0 {name=l67 lab=s1b}
 C {devices/lab_pin.sym} 1220 -240 0 1 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -120 0 0 {name=M18
 L=0.15
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -323,7 +324,7 @@ C {devices/lab_pin.sym} 1660 -330 0 0 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1660 -360 0 1 {name=l80 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1840 -480 0 0 {name=M21
 L=0.2
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -338,7 +339,7 @@ C {devices/lab_pin.sym} 1860 -450 0 0 {name=l83 lab=n2}
 C {devices/lab_pin.sym} 1860 -480 0 1 {name=l84 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 -480 0 0 {name=M22
 L=0.2
-W=1.26
+W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -353,7 +354,7 @@ C {devices/lab_pin.sym} 2000 -450 0 0 {name=l87 lab=n2}
 C {devices/lab_pin.sym} 2000 -480 0 1 {name=l88 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2120 -480 0 0 {name=M23
 L=0.2
-W=1.26
+W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -383,7 +384,7 @@ C {devices/lab_pin.sym} 1860 -330 0 0 {name=l95 lab=s2a}
 C {devices/lab_pin.sym} 1860 -360 0 1 {name=l96 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 -240 0 0 {name=M25
 L=0.15
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -398,7 +399,7 @@ C {devices/lab_pin.sym} 1860 -210 0 0 {name=l99 lab=s2b}
 C {devices/lab_pin.sym} 1860 -240 0 1 {name=l100 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1840 -120 0 0 {name=M26
 L=0.15
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -443,7 +444,7 @@ C {devices/lab_pin.sym} 2300 -330 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 2300 -360 0 1 {name=l112 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2480 -480 0 0 {name=M29
 L=0.2
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -458,7 +459,7 @@ C {devices/lab_pin.sym} 2500 -450 0 0 {name=l115 lab=n3}
 C {devices/lab_pin.sym} 2500 -480 0 1 {name=l116 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2620 -480 0 0 {name=M30
 L=0.2
-W=1.26
+W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -473,7 +474,7 @@ C {devices/lab_pin.sym} 2640 -450 0 0 {name=l119 lab=n3}
 C {devices/lab_pin.sym} 2640 -480 0 1 {name=l120 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2760 -480 0 0 {name=M31
 L=0.2
-W=1.26
+W=0.42
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -503,7 +504,7 @@ C {devices/lab_pin.sym} 2500 -330 0 0 {name=l127 lab=s3a}
 C {devices/lab_pin.sym} 2500 -360 0 1 {name=l128 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2480 -240 0 0 {name=M33
 L=0.15
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -518,7 +519,7 @@ C {devices/lab_pin.sym} 2500 -210 0 0 {name=l131 lab=s3b}
 C {devices/lab_pin.sym} 2500 -240 0 1 {name=l132 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2480 -120 0 0 {name=M34
 L=0.15
-W=1.26
+W=0.84
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0

@@ -13,7 +13,7 @@ C {devices/iopin.sym} -200 -510 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -200 -480 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -400 0 0 {name=M1
 L=0.15
-W=0.9
+W=0.5
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 120 -400 0 1 {name=l4 lab=vdd}
 T {precharge pair: restores rbl well inside the low half cycle} 160 -410 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -250 0 0 {name=M2
 L=0.15
-W=0.9
+W=0.5
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0

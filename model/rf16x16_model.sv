@@ -1,31 +1,34 @@
 // rf16x16 real-number model: 16 words x 16 bits, one write port, one read port
 //
-// Writes take effect at the rising clk edge when we is high. A read latches ra at the same edge
-// and drives each bit of rd at the time the transistors take for that bit: a 1 discharges the
-// read bitline, trips the skewed sense inverter and passes the latch, and a 0 leaves the bitline
-// high, so rd falls only when the latch enable opens. With re low, rd holds.
+// Writes take effect at the rising clk edge when we is high. A read latches ra at the same edge.
+// The replica bitline times the read: it discharges like a column reading 1, its sense output
+// opens the output latch once, and rd takes the word then, 0 or 1 alike. A column reading 1 must
+// have tripped its own sense by that time, or the bit comes out unknown. With re low, rd holds.
 `timescale 1ns / 1ps
 
 module rf16x16_model #(
   // defaults are the typical corner's, from the model bench at tt
   // read path, clk to wl_en_r (controller)
-  parameter real T_CLK_WLEN_NS  = 1.162,
+  parameter real T_CLK_WLEN_NS   = 1.106,
   // wl_en_r to the far-end read word line (predecoder, row gate and word-line driver, row load)
-  parameter real T_WLEN_RWL_NS  = 0.351,
-  // read bitline: capacitance, swing to the sense trip, stack current less keeper current
-  parameter real C_RBL_FF       = 28.08,
-  parameter real DV_TRIP_MV     = 965.5,
-  parameter real I_STACK_UA     = 292.7,
-  parameter real I_KEEPER_UA    = 7.41,
-  // sense inverter, rbl at its trip to sout at half supply, at the in-circuit rbl slope
-  parameter real T_SENSE_NS     = 0.101,
-  // output latch into the rd load: from sout with the latch open, and from lat_en
-  parameter real T_LATCH_NS     = 0.274,
-  parameter real T_CLK_LATEN_NS = 1.536,
-  parameter real T_LATEN_RD_NS  = 0.402,
+  parameter real T_WLEN_RWL_NS   = 0.376,
+  // wl_en_r to the replica word line (the controller's copy of that path)
+  parameter real T_WLEN_RWLR_NS  = 0.279,
+  // read bitline, the column's and the replica's: capacitance, swing to the sense trip, stack
+  // current less keeper current
+  parameter real C_RBL_FF        = 22.18,
+  parameter real DV_TRIP_MV      = 965.5,
+  parameter real I_STACK_UA      = 160.6,
+  parameter real I_KEEPER_UA     = 7.41,
+  // sense inverter, rbl at its trip to its output at half supply, at the in-circuit rbl slope
+  parameter real T_SENSE_NS      = 0.123,
+  // replica sense output to lat_en (read stop, latch pulse gate and lat_en driver)
+  parameter real T_RDONE_LATEN_NS = 0.418,
+  // output latch, lat_en to rd with the data waiting at its input
+  parameter real T_LATEN_RD_NS   = 0.383,
   // published input window around the rising clk edge
-  parameter real T_SETUP_NS     = 0.3,
-  parameter real T_HOLD_NS      = 0.6
+  parameter real T_SETUP_NS      = 0.3,
+  parameter real T_HOLD_NS       = 0.6
 ) (
   input  logic        clk,
   input  logic        we,
@@ -39,13 +42,13 @@ module rf16x16_model #(
   // bitline discharge from precharge to the sense trip, fF * mV / uA = ps
   localparam real T_BITLINE_NS = C_RBL_FF * DV_TRIP_MV / (I_STACK_UA - I_KEEPER_UA) * 1.0e-3;
 
-  // a 1 waits for the bitline, sense and latch, and never passes before the latch opens
-  localparam real T_SENSED_NS   = T_CLK_WLEN_NS + T_WLEN_RWL_NS + T_BITLINE_NS + T_SENSE_NS;
-  localparam real T_READ_ONE_NS = (T_SENSED_NS + T_LATCH_NS > T_CLK_LATEN_NS + T_LATEN_RD_NS)
-                                  ? T_SENSED_NS + T_LATCH_NS : T_CLK_LATEN_NS + T_LATEN_RD_NS;
+  // a column reading 1 has tripped its sense here
+  localparam real T_SENSED_NS = T_CLK_WLEN_NS + T_WLEN_RWL_NS + T_BITLINE_NS + T_SENSE_NS;
 
-  // a 0 leaves rbl high, so rd falls once the latch opens
-  localparam real T_READ_ZERO_NS = T_CLK_LATEN_NS + T_LATEN_RD_NS;
+  // the replica trips the same way from its own word line, and opens the latch
+  localparam real T_CLK_LATEN_NS = T_CLK_WLEN_NS + T_WLEN_RWLR_NS + T_BITLINE_NS + T_SENSE_NS
+                                   + T_RDONE_LATEN_NS;
+  localparam real T_READ_NS = T_CLK_LATEN_NS + T_LATEN_RD_NS;
 
   logic [15:0] mem [16];
   logic [15:0] read_word;
@@ -61,6 +64,9 @@ module rf16x16_model #(
     if (I_STACK_UA <= I_KEEPER_UA)
       $error("rf16x16_model: read stack current %0.1f uA does not beat the keeper's %0.1f uA",
              I_STACK_UA, I_KEEPER_UA);
+    if (T_SENSED_NS >= T_CLK_LATEN_NS)
+      $error("rf16x16_model: a 1 trips its sense at %0.3f ns, after the latch opens at %0.3f ns",
+             T_SENSED_NS, T_CLK_LATEN_NS);
   end
 
   always @(we, wa, wd, re, ra) begin
@@ -90,14 +96,12 @@ module rf16x16_model #(
         read_word = 'x;
       end
 
-      for (int bit_index = 0; bit_index < 16; bit_index++) begin
-        if (read_word[bit_index] === 1'b1)
-          rd[bit_index] <= #(T_READ_ONE_NS) 1'b1;
-        else if (read_word[bit_index] === 1'b0)
-          rd[bit_index] <= #(T_READ_ZERO_NS) 1'b0;
-        else
-          rd[bit_index] <= #(T_READ_ZERO_NS) 1'bx;
-      end
+      // a 1 that has not tripped its sense when the latch opens is unknown
+      if (T_SENSED_NS >= T_CLK_LATEN_NS)
+        for (int bit_index = 0; bit_index < 16; bit_index++)
+          if (read_word[bit_index] === 1'b1)
+            read_word[bit_index] = 1'bx;
+      rd <= #(T_READ_NS) read_word;
     end
 
     if (we)

@@ -6,6 +6,7 @@ import datetime
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,19 +38,44 @@ def git(*args):
     return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 
 
-def reference_text(value, command, stamp, commit, dirty):
+# the new read path (replica, timing block, input latches) is a schematic when it is frozen, while
+# the column drawn before it is simulated from its extraction
+VIEW = "schematic read path, drawn column extracted"
+
+
+def reference_text(value, command, stamp, commit, dirty, first=None):
+    """The reference file. first holds the earlier freeze (t_access_ns, view, run, date,
+    commit), kept beside the new one; the loop reads only the top-level figure."""
     state = "with uncommitted changes" if dirty else "clean"
-    return (
+    text = (
         "# Written by scripts/freeze_reference.py: the schematic read access time at typical,\n"
         "# frozen before layout as the reference of the sizing loop\n"
         f'figure = "access.t_access_ns"\n'
         f"t_access_ns = {value:.4f}\n"
         f'corner = "tt"\n'
-        f'view = "schematic"\n'
+        f'view = "{VIEW}"\n'
         f'run = "{" ".join(command)}"\n'
         f'date = "{stamp}"\n'
         f'commit = "{commit} ({state})"\n'
     )
+    if first:
+        text += "\n# the first freeze, before any layout\n[first]\n"
+        text += f"t_access_ns = {first['t_access_ns']:.4f}\n"
+        text += "".join(f'{key} = "{first[key]}"\n' for key in ("view", "run", "date", "commit"))
+    return text
+
+
+def first_reference(path):
+    """The first freeze of an existing reference file: its [first] table, or the file itself
+    when it holds one freeze only; None when there is no file."""
+    if not path.exists():
+        return None
+    table = tomllib.loads(path.read_text())
+    first = table.get("first", table)
+    for key in ("t_access_ns", "view", "run", "date", "commit"):
+        if key not in first:
+            raise ValueError(f"{path}: the first reference has no {key}")
+    return first
 
 
 def spice_text(value):
@@ -71,7 +97,8 @@ def main():
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
     dirty = bool(git("status", "--porcelain", "cells", "spice", "benches", "sizing/groups.toml"))
     out = Path(args.out)
-    out.write_text(reference_text(value, COMMAND, stamp, git("rev-parse", "--short", "HEAD"), dirty))
+    first = first_reference(out)
+    out.write_text(reference_text(value, COMMAND, stamp, git("rev-parse", "--short", "HEAD"), dirty, first))
     out.with_suffix(".spice").write_text(spice_text(value))
     print(f"freeze: t_access_ns = {value:.4f} written to {out} and {out.with_suffix('.spice')}")
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write spice/rf_column.spice and spice/rf_array.spice, the regular levels of the array."""
+"""Write spice/rf_column.spice, spice/rf_replica.spice and spice/rf_array.spice, the regular levels of the array."""
 from pathlib import Path
 
 ROWS = 16
@@ -38,22 +38,37 @@ def column():
     return "\n".join(wrap(line) if line else line for line in lines)
 
 
+def replica():
+    lines = [HEADER,
+             ".subckt rf_replica rwl pre_b rbl rdone vdd vss",
+             "* one stack on the replica word line, fifteen held off like the unselected rows"]
+    lines += [f"xstack{r} {'rwl' if r == 0 else 'vss'} rbl vdd vss rf_repcell" for r in range(ROWS)]
+    lines += ["* the column's own precharge and sense, so the same trip",
+              "xsense rbl pre_b rdone vdd vss rf_rdsense",
+              ".ends", ""]
+    return "\n".join(wrap(line) if line else line for line in lines)
+
+
 def array():
     word_lines = f"{names('wwl', ROWS)} {names('rwl', ROWS)}"
     lines = [HEADER,
              f".subckt rf_array {word_lines} {names('d', COLUMNS)} pre_b lat_en {names('rd', COLUMNS)}"
-             " vcell vwd vrs vlat vss",
+             " rwlr rdone vcell vwd vrs vlat vss",
              "* columns"]
     # the row wires lie inside the drawn columns, whose extraction holds them
     lines += [f"xcol{c} d{c} pre_b lat_en rd{c} {word_lines} vcell vwd vrs vlat vss rf_column"
               for c in range(COLUMNS)]
-    lines += [".ends", ""]
+    lines += ["* replica bitline beside column 0, with its estimated bitline wire",
+              "xreplica rwlr pre_b rblr rdone vrs vss rf_replica",
+              "xwire_rblr rblr vss rf_wire_bitline",
+              ".ends", ""]
     return "\n".join(wrap(line) if line else line for line in lines)
 
 
 def main():
     spice = Path(__file__).resolve().parent.parent / "spice"
     (spice / "rf_column.spice").write_text(column())
+    (spice / "rf_replica.spice").write_text(replica())
     (spice / "rf_array.spice").write_text(array())
 
 

@@ -217,16 +217,19 @@ def leakage(seed=POWER_SEED + 1, settle_ns=60.0, window_ns=20.0):
 
 # Input window sweep: offsets from the clk pin edge, largest first (ns)
 WINDOW_OFFSETS_NS = (0.8, 0.6, 0.5, 0.4, 0.3, 0.2, 0.1, 0.0, -0.1, -0.2, -0.3, -0.4)
-WINDOW_SPAN_NS = 3.0    # q is integrated over this span after the source clk edge
-WINDOW_PUSH_OUT = 1.1   # clk to q may grow by 10% at most
-# the four read-address flops: (pin, quantity, value captured at the test edge)
-# the hold flops come first: their largest offset gives the nominal clk to q
-WINDOW_FLOPS = (("ra2", "hold", 1), ("ra3", "hold", 0), ("ra0", "setup", 1), ("ra1", "setup", 0))
+WINDOW_SPAN_NS = 3.0    # a setup q is integrated over this span from its data step
+WINDOW_CHECK_NS = 10.0  # q is read this long after the test edge, before the latch reopens
+WINDOW_PUSH_OUT = 1.1   # d to q may grow by 10% at most
+# the four read-address latches: (pin, quantity, value captured at the test edge)
+WINDOW_LATCHES = (("ra2", "hold", 1), ("ra3", "hold", 0), ("ra0", "setup", 1), ("ra1", "setup", 0))
 
 
-def check_window_test(quantity, value):
+def check_window_test(quantity, value, offsets):
     if quantity not in ("setup", "hold") or value not in (0, 1):
         raise ValueError(f"no input-window test for {quantity!r} capturing {value!r}")
+    # the figure scans the offsets from the largest down
+    if not offsets or any(a <= b for a, b in zip(offsets, offsets[1:])):
+        raise ValueError(f"window offsets must fall strictly, not {offsets!r}")
 
 
 def window_points(quantity, value, offsets):
@@ -234,7 +237,7 @@ def window_points(quantity, value, offsets):
     clk edges: a prep edge that captures the opposite value and a test edge. A setup pin
     moves to the test value offset ns before the test edge; a hold pin carries the test value
     from 5 ns after the prep edge and leaves it offset ns after the test edge."""
-    check_window_test(quantity, value)
+    check_window_test(quantity, value, offsets)
     points = [(0.0, 1 - value)]
     for k, offset in enumerate(offsets):
         prep, test = edge(2 * k + 1), edge(2 * k + 2)
@@ -247,41 +250,54 @@ def window_points(quantity, value, offsets):
     return points
 
 
-def window_flop_lines(pin, quantity, value, offsets):
-    """Measures of one flop: the offset at its pin, clk to q by the integral of q over a fixed
-    span, the final level, a pass flag and the smallest offset from which every larger one passed."""
-    check_window_test(quantity, value)
+def window_latch_lines(pin, quantity, value, offsets):
+    """Measures of one latch: the offset at its pin, a pass flag for each offset and the
+    smallest offset from which every larger one passed."""
+    check_window_test(quantity, value, offsets)
+    if pin not in [f"ra{i}" for i in range(ADDRESS_BITS)]:
+        raise ValueError(f"the input-window bench drives no latch at {pin!r}")
     q = f"v(ra_q{pin[-1]})"
-    lines = [f"* {pin}: {quantity}, captures {value}"]
     tag = "rise" if value else "fall"
     leave = "fall" if value else "rise"
+    right = "> vdd/2" if value else "< vdd/2"
+    lines = [f"* {pin}: {quantity}, captures {value}"]
     for k, offset in enumerate(offsets):
         test = edge(2 * k + 2)
         name = f"{pin}_k{k}"
         lines.append(f".meas tran clk_{name} when v(clk)='vdd/2' rise={2 * k + 3}")
+
+        # setup: d to q against the nominal, taken at the largest offset
         if quantity == "setup":
             lines.append(f".meas tran d_{name} when v({pin})='vdd/2' {tag}={k + 1}")
             lines.append(f".meas tran off_{name} param='(clk_{name} - d_{name}) * 1e9'")
+            # q cannot move before its data, so the span starts at the source step. A step of q
+            # at t gives an area of vdd * (stop - t) rising and vdd * (t - start) falling.
+            start = test - offset - EDGE_NS / 2
+            stop = start + WINDOW_SPAN_NS
+            lines.append(f".meas tran area_{name} integ {q} from={start:.3f}n to={stop:.3f}n")
+            if value:
+                cross = f"{stop * 1e-9:.5e} - area_{name} / vdd"
+            else:
+                cross = f"{start * 1e-9:.5e} + area_{name} / vdd"
+            lines.append(f".meas tran dq_{name} param='({cross} - d_{name}) * 1e9'")
+            if k == 0:
+                lines.append(f".meas tran dq_nominal_{tag} param='dq_{name}'")
+            rule = f"dq_{name} <= {WINDOW_PUSH_OUT} * dq_nominal_{tag}"
+
+        # hold: q must stay on its side of vdd/2 from the edge to the check
         else:
             lines.append(f".meas tran d_{name} when v({pin})='vdd/2' {leave}={k + 1}")
             lines.append(f".meas tran off_{name} param='(d_{name} - clk_{name}) * 1e9'")
-        span = f"from={test:.2f}n to={test + WINDOW_SPAN_NS:.2f}n"
-        lines.append(f".meas tran area_{name} integ {q} {span}")
-        # a step of q at time t gives an area of vdd * (end - t) rising, vdd * (t - start) falling
-        if value:
-            cross = f"{(test + WINDOW_SPAN_NS) * 1e-9:.4e} - area_{name} / vdd"
-        else:
-            cross = f"{test * 1e-9:.4e} + area_{name} / vdd"
-        lines.append(f".meas tran cq_{name} param='({cross} - clk_{name}) * 1e9'")
-        if quantity == "hold" and k == 0:
-            # data set up 15 ns before the edge and held the largest offset: the nominal clk to q
-            lines.append(f".meas tran cq_nominal_{tag} param='cq_{name}'")
-        lines.append(f".meas tran end_{name} find {q} at={test + 10.0:.2f}n")
-        right = f"end_{name} > vdd/2" if value else f"end_{name} < vdd/2"
-        lines.append(f".meas tran pass_{name} param='({right}) * (cq_{name} <= "
-                     f"{WINDOW_PUSH_OUT} * cq_nominal_{tag})'")
+            extreme = "min" if value else "max"
+            span = f"from={test:.2f}n to={test + WINDOW_CHECK_NS:.2f}n"
+            lines.append(f".meas tran dip_{name} {extreme} {q} {span}")
+            rule = f"dip_{name} {right}"
+
+        lines.append(f".meas tran end_{name} find {q} at={test + WINDOW_CHECK_NS:.2f}n")
+        lines.append(f".meas tran pass_{name} param='(end_{name} {right}) * ({rule})'")
         prev = f"ok_{pin}_k{k - 1} * " if k else ""
         lines.append(f".meas tran ok_{name} param='{prev}pass_{name}'")
+
     # smallest offset from which every larger one passed; 9 ns when even the largest failed
     figure = "9"
     for k in range(len(offsets)):
@@ -291,19 +307,19 @@ def window_flop_lines(pin, quantity, value, offsets):
 
 
 def inputs(offsets=WINDOW_OFFSETS_NS):
-    """Input-window bench: setup and hold of the input flops, both polarities."""
+    """Input-window bench: setup and hold of the input latches, both polarities."""
     n_edges = 2 * len(offsets) + 1
     end = edge(n_edges - 1) + 10.5
     lines = ["* Generated by scripts/gen_stimulus.py (inputs); edit the script, not this file",
              "* offsets (ns, at the source): " + " ".join(f"{o:g}" for o in offsets)]
-    for pin, quantity, value in WINDOW_FLOPS:
+    for pin, quantity, value in WINDOW_LATCHES:
         text = " ".join(f"{t:.3f}n {'{vdd}' if v else '0'}" for t, v in window_points(quantity, value, offsets))
         lines.append(f"vs_{pin} s_{pin} 0 pwl({text})")
     lines.append(clock_line(n_edges))
     lines.append("vs_re s_re 0 {vdd}")
-    lines.append(".save v(clk) " + " ".join(f"v({p}) v(ra_q{p[-1]})" for p, _, _ in WINDOW_FLOPS))
-    for pin, quantity, value in WINDOW_FLOPS:
-        lines += window_flop_lines(pin, quantity, value, offsets)
+    lines.append(".save v(clk) v(rclk) " + " ".join(f"v({p}) v(ra_q{p[-1]})" for p, _, _ in WINDOW_LATCHES))
+    for pin, quantity, value in WINDOW_LATCHES:
+        lines += window_latch_lines(pin, quantity, value, offsets)
     lines.append(".meas tran setup_ns param='max(setup_rise_ns, setup_fall_ns)'")
     lines.append(".meas tran hold_ns param='max(hold_rise_ns, hold_fall_ns)'")
     lines.append(f".tran 0.05n {end:.1f}n")

@@ -24,6 +24,12 @@ def load_table(path):
     return table
 
 
+def group_cells(group):
+    """The cells that carry a group: one name, or a list when a replica repeats the devices."""
+    names = group["cell"]
+    return [names] if isinstance(names, str) else list(names)
+
+
 def tagged_devices(text, group):
     """(match, W, L) of each device whose attributes carry group=NAME."""
     found = []
@@ -41,16 +47,17 @@ def check(table, cells, params=None):
     if params is not None and (not params.exists() or params.read_text() != spice_text(table)):
         problems.append(f"{params} does not hold the table's sizes (run scripts/groups.py apply)")
     for name, group in table.items():
-        path = cells / f"{group['cell']}.sch"
-        if not path.exists():
-            problems.append(f"{name}: {path} is missing")
-            continue
-        devices = tagged_devices(path.read_text(), name)
-        if len(devices) < 2:
-            problems.append(f"{name}: {path.name} tags {len(devices)} devices, a matched group needs 2")
-        for _, width, length in devices:
-            if abs(width - group["w"]) > 1e-9 or abs(length - group["l"]) > 1e-9:
-                problems.append(f"{name}: {path.name} has W={width} L={length}, the table {group['w']}/{group['l']}")
+        for cell in group_cells(group):
+            path = cells / f"{cell}.sch"
+            if not path.exists():
+                problems.append(f"{name}: {path} is missing")
+                continue
+            devices = tagged_devices(path.read_text(), name)
+            if len(devices) < 2:
+                problems.append(f"{name}: {path.name} tags {len(devices)} devices, a matched group needs 2")
+            for _, width, length in devices:
+                if abs(width - group["w"]) > 1e-9 or abs(length - group["l"]) > 1e-9:
+                    problems.append(f"{name}: {path.name} has W={width} L={length}, the table {group['w']}/{group['l']}")
     return problems
 
 
@@ -58,16 +65,17 @@ def apply(table, cells, params=None):
     if params is not None:
         params.write_text(spice_text(table))
     for name, group in table.items():
-        path = cells / f"{group['cell']}.sch"
-        text = path.read_text()
-        pieces, last = [], 0
-        for match, _, _ in tagged_devices(text, name):
-            body = match.group("body")
-            body = re.sub(r"^W=\S+$", f"W={group['w']:g}", body, flags=re.M)
-            body = re.sub(r"^L=\S+$", f"L={group['l']:g}", body, flags=re.M)
-            pieces += [text[last:match.start("body")], body]
-            last = match.end("body")
-        path.write_text("".join(pieces) + text[last:])
+        for cell in group_cells(group):
+            path = cells / f"{cell}.sch"
+            text = path.read_text()
+            pieces, last = [], 0
+            for match, _, _ in tagged_devices(text, name):
+                body = match.group("body")
+                body = re.sub(r"^W=\S+$", f"W={group['w']:g}", body, flags=re.M)
+                body = re.sub(r"^L=\S+$", f"L={group['l']:g}", body, flags=re.M)
+                pieces += [text[last:match.start("body")], body]
+                last = match.end("body")
+            path.write_text("".join(pieces) + text[last:])
 
 
 def spice_text(table):

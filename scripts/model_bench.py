@@ -326,7 +326,7 @@ def bench(settings):
             "column_dc", STATE=dc_state, SWEEP_END=f"{vdd + 0.01:g}", STEP=f"{DC_STEP_V:g}",
             Q_READ=f"xon.xcell7{separator}q", Q_ZERO=f"xon.xcell0{separator}q"), temp, outputs=["column_dc.txt"])
         ctrl_job = pool.submit(run_spice, folder, "ctrl", deck("ctrl"), temp,
-                               ["t_clk_wlen", "t_clk_laten", "t_laten_rise"])
+                               ["t_clk_wlen", "t_wlen_rwlr", "t_rdone_laten", "t_laten_rise"])
         decoder_job = pool.submit(run_spice, folder, "decoder", deck("decoder"), temp, ["t_wlen_rwl", "t_rwl_rise"])
 
         dc_job.result()
@@ -337,8 +337,9 @@ def bench(settings):
 
         path_job = pool.submit(run_spice, folder, "read_path", deck(
             "read_path", STATE=cell_state("xcol", separator, vdd, ".ic"), VTRIP=f"{v_trip:.6g}"), temp,
-            ["t_access_01", "t_access_10", "t_clk_wlen", "t_wlen_rwl", "t_rwl_trip", "t_trip_sout", "t_sout_rd",
-             "t_clk_laten", "t_laten_rd", "rd_row3", "rd_row7", "rd_row12", "rd_row15", "rd_low11"])
+            ["t_access_01", "t_access_10", "t_clk_wlen", "t_wlen_rwl", "t_rwl_trip", "t_trip_sout", "t_wlen_rwlr",
+             "t_rwlr_trip", "t_trip_rdone", "t_rdone_laten", "t_laten_rd", "rd_row3", "rd_row7", "rd_row12",
+             "rd_row15", "rd_low11"])
         cap = pool.submit(run_spice, folder, "column_cap", deck(
             "column_cap", STATE=cell_state("xcol", separator, vdd, ".ic"), VPRE=f"{v_precharge:.6g}",
             VTRIP=f"{v_trip:.6g}", TRAMP=f"{CAP_RAMP_S:g}"), temp, ["q_down", "q_up"]).result()
@@ -375,19 +376,20 @@ def read_path_check(path, vdd):
 
 
 def model_parameters(ctrl, decoder, column, c_rbl, sense):
-    """The model's parameters in its own units from the block benches' figures (seconds as ngspice prints them)."""
+    """The model's parameters in its own units from the block benches' figures (seconds as ngspice prints them).
+    The replica is drawn to the column's bitline, stack and sense, so the column's figures serve both."""
     return {
         "T_CLK_WLEN_NS": ctrl["t_clk_wlen"] * 1e9,
         "T_WLEN_RWL_NS": decoder["t_wlen_rwl"] * 1e9,
+        "T_WLEN_RWLR_NS": ctrl["t_wlen_rwlr"] * 1e9,
         "C_RBL_FF": c_rbl,
         "DV_TRIP_MV": column["dv_trip_mv"],
         "I_STACK_UA": column["i_stack_ua"],
         "I_KEEPER_UA": column["i_keeper_ua"],
         "T_SENSE_NS": sense["t_sense"] * 1e9,
-        "T_LATCH_NS": sense["t_latch"] * 1e9,
-        "T_CLK_LATEN_NS": ctrl["t_clk_laten"] * 1e9,
-        # a 0 read is the one that lat_en alone times
-        "T_LATEN_RD_NS": sense["t_laten_rd_fall"] * 1e9,
+        "T_RDONE_LATEN_NS": ctrl["t_rdone_laten"] * 1e9,
+        # lat_en times 0 and 1 alike; the model takes the slower edge of rd
+        "T_LATEN_RD_NS": worst(sense["t_laten_rd_fall"], sense["t_laten_rd_rise"]) * 1e9,
     }
 
 
@@ -404,14 +406,16 @@ def report(parameters, model_01, model_10, path, extras=None):
     figures["t_bitline_ns"] = bitline
     figures |= extras or {}
 
-    # the read path's bitline is split where rbl crosses the column bench's trip
+    # the read path's bitlines are split where rbl and the replica's cross the column bench's trip
     stages = (
         ("clk_wlen", parameters["T_CLK_WLEN_NS"], path["t_clk_wlen"]),
         ("wlen_rwl", parameters["T_WLEN_RWL_NS"], path["t_wlen_rwl"]),
         ("bitline", bitline, path["t_rwl_trip"]),
         ("sense", parameters["T_SENSE_NS"], path["t_trip_sout"]),
-        ("latch", parameters["T_LATCH_NS"], path["t_sout_rd"]),
-        ("clk_laten", parameters["T_CLK_LATEN_NS"], path["t_clk_laten"]),
+        ("wlen_rwlr", parameters["T_WLEN_RWLR_NS"], path["t_wlen_rwlr"]),
+        ("replica_bitline", bitline, path["t_rwlr_trip"]),
+        ("replica_sense", parameters["T_SENSE_NS"], path["t_trip_rdone"]),
+        ("rdone_laten", parameters["T_RDONE_LATEN_NS"], path["t_rdone_laten"]),
         ("laten_rd", parameters["T_LATEN_RD_NS"], path["t_laten_rd"]),
     )
     for name, stage_model, stage_path in stages:

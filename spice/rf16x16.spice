@@ -8,38 +8,40 @@
 + vcell vwd vrs vlat vdec vreg vctrl vss
 
 * timing
-xctrl clk we_q re_q rclk wl_en_w wl_en_r pre_b lat_en vctrl vss rf_ctrl
+xctrl clk we_q re_q rdone rclk rclk_b wl_en_w wl_en_r pre_b lat_en rwlr vctrl vss rf_ctrl
 xwire_rclk rclk vss rf_wire_rclk
+xwire_rclk_b rclk_b vss rf_wire_rclk
+xwire_rwlr rwlr vss rf_wire_regq
 
-* write port registers
-xreg_we we rclk we_q vreg vss rf_dff
-xreg_wa0 wa0 rclk wa_q0 vreg vss rf_dff
-xreg_wa1 wa1 rclk wa_q1 vreg vss rf_dff
-xreg_wa2 wa2 rclk wa_q2 vreg vss rf_dff
-xreg_wa3 wa3 rclk wa_q3 vreg vss rf_dff
-xreg_wd0 wd0 rclk wd_q0 vreg vss rf_dff
-xreg_wd1 wd1 rclk wd_q1 vreg vss rf_dff
-xreg_wd2 wd2 rclk wd_q2 vreg vss rf_dff
-xreg_wd3 wd3 rclk wd_q3 vreg vss rf_dff
-xreg_wd4 wd4 rclk wd_q4 vreg vss rf_dff
-xreg_wd5 wd5 rclk wd_q5 vreg vss rf_dff
-xreg_wd6 wd6 rclk wd_q6 vreg vss rf_dff
-xreg_wd7 wd7 rclk wd_q7 vreg vss rf_dff
-xreg_wd8 wd8 rclk wd_q8 vreg vss rf_dff
-xreg_wd9 wd9 rclk wd_q9 vreg vss rf_dff
-xreg_wd10 wd10 rclk wd_q10 vreg vss rf_dff
-xreg_wd11 wd11 rclk wd_q11 vreg vss rf_dff
-xreg_wd12 wd12 rclk wd_q12 vreg vss rf_dff
-xreg_wd13 wd13 rclk wd_q13 vreg vss rf_dff
-xreg_wd14 wd14 rclk wd_q14 vreg vss rf_dff
-xreg_wd15 wd15 rclk wd_q15 vreg vss rf_dff
+* write port latches
+xreg_we we rclk rclk_b we_q vreg vss rf_dlat
+xreg_wa0 wa0 rclk rclk_b wa_q0 vreg vss rf_dlat
+xreg_wa1 wa1 rclk rclk_b wa_q1 vreg vss rf_dlat
+xreg_wa2 wa2 rclk rclk_b wa_q2 vreg vss rf_dlat
+xreg_wa3 wa3 rclk rclk_b wa_q3 vreg vss rf_dlat
+xreg_wd0 wd0 rclk rclk_b wd_q0 vreg vss rf_dlat
+xreg_wd1 wd1 rclk rclk_b wd_q1 vreg vss rf_dlat
+xreg_wd2 wd2 rclk rclk_b wd_q2 vreg vss rf_dlat
+xreg_wd3 wd3 rclk rclk_b wd_q3 vreg vss rf_dlat
+xreg_wd4 wd4 rclk rclk_b wd_q4 vreg vss rf_dlat
+xreg_wd5 wd5 rclk rclk_b wd_q5 vreg vss rf_dlat
+xreg_wd6 wd6 rclk rclk_b wd_q6 vreg vss rf_dlat
+xreg_wd7 wd7 rclk rclk_b wd_q7 vreg vss rf_dlat
+xreg_wd8 wd8 rclk rclk_b wd_q8 vreg vss rf_dlat
+xreg_wd9 wd9 rclk rclk_b wd_q9 vreg vss rf_dlat
+xreg_wd10 wd10 rclk rclk_b wd_q10 vreg vss rf_dlat
+xreg_wd11 wd11 rclk rclk_b wd_q11 vreg vss rf_dlat
+xreg_wd12 wd12 rclk rclk_b wd_q12 vreg vss rf_dlat
+xreg_wd13 wd13 rclk rclk_b wd_q13 vreg vss rf_dlat
+xreg_wd14 wd14 rclk rclk_b wd_q14 vreg vss rf_dlat
+xreg_wd15 wd15 rclk rclk_b wd_q15 vreg vss rf_dlat
 
-* read port registers
-xreg_re re rclk re_q vreg vss rf_dff
-xreg_ra0 ra0 rclk ra_q0 vreg vss rf_dff
-xreg_ra1 ra1 rclk ra_q1 vreg vss rf_dff
-xreg_ra2 ra2 rclk ra_q2 vreg vss rf_dff
-xreg_ra3 ra3 rclk ra_q3 vreg vss rf_dff
+* read port latches
+xreg_re re rclk rclk_b re_q vreg vss rf_dlat
+xreg_ra0 ra0 rclk rclk_b ra_q0 vreg vss rf_dlat
+xreg_ra1 ra1 rclk rclk_b ra_q1 vreg vss rf_dlat
+xreg_ra2 ra2 rclk rclk_b ra_q2 vreg vss rf_dlat
+xreg_ra3 ra3 rclk rclk_b ra_q3 vreg vss rf_dlat
 
 * register outputs
 xwire_we_q we_q vss rf_wire_regq
@@ -83,7 +85,7 @@ xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 + wd_q0 wd_q1 wd_q2 wd_q3 wd_q4 wd_q5 wd_q6 wd_q7 wd_q8 wd_q9 wd_q10 wd_q11 wd_q12 wd_q13 wd_q14 wd_q15
 + pre_b lat_en
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
-+ vcell vwd vrs vlat vss rf_array
++ rwlr rdone vcell vwd vrs vlat vss rf_array
 .ends
 
 .subckt rf16x16 clk we wa0 wa1 wa2 wa3

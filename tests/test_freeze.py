@@ -49,3 +49,24 @@ def test_a_named_run_is_read_and_others_are_not():
     assert freeze.parse_access(text, "access tt temp=27.0") == pytest.approx(2.1026)
     with pytest.raises(ValueError):
         freeze.parse_access(RUN, "access tt temp=27.0")
+
+
+def test_first_reference_is_kept_beside_the_new(tmp_path):
+    path = tmp_path / "reference.toml"
+    path.write_text(freeze.reference_text(1.8843, freeze.COMMAND, "2026-12-25T14:57:57Z", "abe0ca8", False))
+    first = freeze.first_reference(path)
+    text = freeze.reference_text(2.4012, freeze.COMMAND, "2026-12-26T00:00:00Z", "def5678", True, first)
+    path.write_text(text)
+    table = freeze.tomllib.loads(text)
+    assert table["t_access_ns"] == pytest.approx(2.4012)
+    assert table["first"]["t_access_ns"] == pytest.approx(1.8843)
+    assert table["first"]["commit"] == "abe0ca8 (clean)"
+    # a third freeze still keeps the first, not the second
+    assert freeze.first_reference(path)["t_access_ns"] == pytest.approx(1.8843)
+
+
+def test_first_reference_without_a_field_fails(tmp_path):
+    path = tmp_path / "reference.toml"
+    path.write_text('t_access_ns = 1.8843\nview = "schematic"\n')
+    with pytest.raises(ValueError):
+        freeze.first_reference(path)

@@ -98,3 +98,18 @@ def test_layout_widths_follow_the_table(tmp_path):
     assert "set read_stack_w 0.910\n" in text and "set read_stack_l 0.150\n" in text
     whole = groups.load_table(write_table(tmp_path, "1.12").parent / "groups.toml")
     assert "set read_stack_w 1.120\n" in groups.tcl_text(whole)
+
+
+def test_a_group_in_two_cells_moves_in_both(tmp_path, cells):
+    shutil.copy(ROOT / "cells" / "rf_repcell.sch", cells)
+    path = tmp_path / "groups.toml"
+    path.write_text(TABLE.format(w="0.77").replace('cell = "rf_bitcell"', 'cell = ["rf_bitcell", "rf_repcell"]'))
+    table = groups.load_table(path)
+    assert len(groups.check(table, cells)) == 4
+    groups.apply(table, cells)
+    assert groups.check(table, cells) == []
+    for name in ("rf_bitcell", "rf_repcell"):
+        widths = [w for _, w, _ in groups.tagged_devices((cells / f"{name}.sch").read_text(), "read_stack")]
+        assert widths == [0.77, 0.77]
+    (cells / "rf_repcell.sch").unlink()
+    assert any("rf_repcell" in line for line in groups.check(table, cells))

@@ -5,9 +5,9 @@ import model_bench as mb
 from model_bench import BenchError
 
 PARAMETERS = {
-    "T_CLK_WLEN_NS": 1.16, "T_WLEN_RWL_NS": 0.35, "C_RBL_FF": 28.0, "DV_TRIP_MV": 950.0,
-    "I_STACK_UA": 290.0, "I_KEEPER_UA": 7.0, "T_SENSE_NS": 0.1, "T_LATCH_NS": 0.27,
-    "T_CLK_LATEN_NS": 1.54, "T_LATEN_RD_NS": 0.4,
+    "T_CLK_WLEN_NS": 1.16, "T_WLEN_RWL_NS": 0.35, "T_WLEN_RWLR_NS": 0.3, "C_RBL_FF": 28.0, "DV_TRIP_MV": 950.0,
+    "I_STACK_UA": 290.0, "I_KEEPER_UA": 7.0, "T_SENSE_NS": 0.1, "T_RDONE_LATEN_NS": 0.45,
+    "T_LATEN_RD_NS": 0.5,
 }
 
 
@@ -265,7 +265,7 @@ def test_model_figures_fail_on_a_bad_run(output):
 
 def test_model_parameters_units():
     parameters = mb.model_parameters(
-        ctrl={"t_clk_wlen": 1.16e-9, "t_clk_laten": 1.54e-9},
+        ctrl={"t_clk_wlen": 1.16e-9, "t_wlen_rwlr": 0.3e-9, "t_rdone_laten": 0.45e-9},
         decoder={"t_wlen_rwl": 0.35e-9},
         column={"dv_trip_mv": 950.0, "i_stack_ua": 290.0, "i_keeper_ua": 7.0},
         c_rbl=28.0,
@@ -274,8 +274,8 @@ def test_model_parameters_units():
 
 
 PATH = {"t_access_01": 2.094e-9, "t_access_10": 1.953e-9, "t_clk_wlen": 1.159e-9, "t_wlen_rwl": 0.347e-9,
-        "t_rwl_trip": 0.16e-9, "t_trip_sout": 0.134e-9, "t_sout_rd": 0.293e-9, "t_clk_laten": 1.541e-9,
-        "t_laten_rd": 0.412e-9}
+        "t_rwl_trip": 0.16e-9, "t_trip_sout": 0.134e-9, "t_wlen_rwlr": 0.29e-9, "t_rwlr_trip": 0.15e-9,
+        "t_trip_rdone": 0.12e-9, "t_rdone_laten": 0.46e-9, "t_laten_rd": 0.412e-9}
 
 
 def test_report_takes_the_worst_read_of_each_side():
@@ -285,7 +285,9 @@ def test_report_takes_the_worst_read_of_each_side():
     assert figures["access_error_pct"] == pytest.approx(100 * (2.094 - 1.985) / 2.094)
     assert figures["t_bitline_ns"] == pytest.approx(28.0 * 950.0 / 283.0 * 1e-3)
     assert figures["stage_bitline_path_ns"] == pytest.approx(0.16)
-    assert figures["stage_laten_rd_model_ns"] == pytest.approx(0.4)
+    assert figures["stage_laten_rd_model_ns"] == pytest.approx(0.5)
+    assert figures["stage_replica_bitline_path_ns"] == pytest.approx(0.15)
+    assert figures["stage_rdone_laten_model_ns"] == pytest.approx(0.45)
     assert figures["c_rbl_ff"] == 28.0
 
 

@@ -118,7 +118,8 @@ def test_error_terms_count_the_wrong_side_only():
 
 
 def test_committed_files_match_their_generators():
-    for name, make in (("pattern.spice", gs.pattern), ("power.spice", gs.power), ("leakage.spice", gs.leakage)):
+    for name, make in (("pattern.spice", gs.pattern), ("power.spice", gs.power), ("leakage.spice", gs.leakage),
+                       ("inputs.spice", gs.inputs)):
         assert (ROOT / "tests" / "cases" / name).read_text() == make(), name
     assert (ROOT / "spice" / "rf_column.spice").read_text() == gen_array.column()
     assert (ROOT / "spice" / "rf_array.spice").read_text() == gen_array.array()
@@ -147,73 +148,214 @@ def test_window_hold_pin_leaves_its_offset_after_the_test_edge():
             assert level_at(points, test + offset + gs.EDGE_NS) == 1 - value
 
 
-def evaluate_window(lines, measured):
-    """Evaluate the generated .meas param lines in order, as ngspice does, from given
-    measured values; returns every value."""
-    values = dict(measured)
+# Input window: measures run on drawn waveforms
+VDD = 1.8
+BUFFER_NS = 0.1     # source to pin, for clk and data alike
+REOPEN_NS = 11.2    # test edge to the latch opening again
+OFFSETS = (0.6, 0.4, 0.2, 0.0, -0.2)
+
+
+def wave_at(points, t):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def crossings(points, level, direction):
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (direction == "rise" and v0 < level <= v1) or (direction == "fall" and v0 > level >= v1):
+            found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+def clipped(points, start, stop):
+    inside = [(t, v) for t, v in points if start < t < stop]
+    return [(start, wave_at(points, start))] + inside + [(stop, wave_at(points, stop))]
+
+
+def run_measures(lines, waves, vdd=VDD):
+    """The ngspice measures of the deck, in order, on PWL waves given in ns and volts."""
+    values = {"vdd": vdd}
     for line in lines:
-        found = re.match(r"\.meas tran (\w+) param='(.*)'$", line)
-        if not found:
+        if not line.startswith(".meas"):
             continue
-        expr = re.sub(r"(\w+) \? (\w+) : 9", r"(\2 if \1 else 9)", found.group(2))
-        values[found.group(1)] = eval(expr, {"min": min, "max": max}, values)
+        param = re.fullmatch(r"\.meas tran (\w+) param='(.*)'", line)
+        if param:
+            expr = re.sub(r"(\w+) \? (\w+) : 9", r"(\2 if \1 else 9)", param.group(2))
+            values[param.group(1)] = eval(expr, {"min": min, "max": max}, values)
+            continue
+        name, kind, net, rest = re.fullmatch(r"\.meas tran (\w+) (\w+) v\((\w+)\)(.*)", line).groups()
+        points = waves[net]
+        if kind == "when":
+            direction, count = re.fullmatch(r"='vdd/2' (rise|fall)=(\d+)", rest).groups()
+            values[name] = crossings(points, vdd / 2, direction)[int(count) - 1] * 1e-9
+            continue
+        if kind == "find":
+            values[name] = wave_at(points, float(re.fullmatch(r" at=([\d.]+)n", rest).group(1)))
+            continue
+        start, stop = (float(x) for x in re.fullmatch(r" from=([\d.]+)n to=([\d.]+)n", rest).groups())
+        span = clipped(points, start, stop)
+        if kind == "integ":
+            values[name] = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(span, span[1:])) * 1e-9
+        else:
+            values[name] = {"min": min, "max": max}[kind](v for _, v in span)
     return values
 
 
-def window_measures(pin, value, offsets, clk_to_q, final_right, vdd=1.8):
-    """Measured values of one flop, with q stepping clk_to_q[k] ns after each clk pin edge."""
-    measured = {"vdd": vdd}
-    for k, offset in enumerate(offsets):
+def delayed(points):
+    """A source as it reaches its pin: one buffer later, in volts."""
+    return [(t + BUFFER_NS, v * VDD) for t, v in points]
+
+
+def clock_wave(n_edges):
+    tokens = re.search(r"pwl\((.*)\)", gs.clock_line(n_edges)).group(1).split()
+    return delayed([(float(tokens[i][:-1]), 0 if tokens[i + 1] == "0" else 1) for i in range(0, len(tokens), 2)])
+
+
+def step(points, t, level):
+    """Ramp one edge wide from the present level to level, centred on t (ns, fraction of vdd)."""
+    if points[-1][1] != level * VDD:
+        points += [(t - gs.EDGE_NS / 2, points[-1][1]), (t + gs.EDGE_NS / 2, level * VDD)]
+
+
+def setup_q(value, offsets, d_to_q):
+    """q of a setup latch: d_to_q[k] ns after its data at the pin, or None when the data is shut out."""
+    points = [(0.0, (1 - value) * VDD)]
+    for k, (offset, delay) in enumerate(zip(offsets, d_to_q)):
         test = gs.edge(2 * k + 2)
-        name = f"{pin}_k{k}"
-        clk = (test + 0.2) * 1e-9
-        measured[f"clk_{name}"] = clk
-        quantity = "setup" if pin in ("ra0", "ra1") else "hold"
-        measured[f"d_{name}"] = clk - offset * 1e-9 if quantity == "setup" else clk + offset * 1e-9
-        cross = clk + clk_to_q[k] * 1e-9
-        start, stop = test * 1e-9, (test + gs.WINDOW_SPAN_NS) * 1e-9
-        measured[f"area_{name}"] = vdd * (stop - cross) if value else vdd * (cross - start)
-        right = final_right[k]
-        measured[f"end_{name}"] = (vdd if value else 0.0) if right else (0.0 if value else vdd)
-    return measured
+        if delay is not None:
+            step(points, test - offset + BUFFER_NS + delay, value)
+        step(points, test + REOPEN_NS, 1 - value)
+    return points
 
 
-@pytest.mark.parametrize("pin, quantity, value", gs.WINDOW_FLOPS)
-def test_window_figure_is_the_smallest_offset_of_the_unbroken_passing_run(pin, quantity, value):
-    offsets = (0.6, 0.4, 0.2, 0.0, -0.2)
-    lines = gs.window_flop_lines(pin, quantity, value, offsets)
+def hold_q(value, offsets, dips):
+    """q of a hold latch: when its data leaves, q moves dips[k] of the way to the other rail, and
+    comes back unless the dip is whole."""
+    points = [(0.0, (1 - value) * VDD)]
+    for k, (offset, dip) in enumerate(zip(offsets, dips)):
+        prep, test = gs.edge(2 * k + 1), gs.edge(2 * k + 2)
+        step(points, prep + REOPEN_NS, value)
+        if dip:
+            glitch = test + offset + BUFFER_NS + 0.2
+            step(points, glitch, value + (1 - 2 * value) * dip)
+            if dip < 1:
+                step(points, glitch + 0.3, value)
+        step(points, test + REOPEN_NS, 1 - value)
+    return points
+
+
+def latch_waves(pin, quantity, value, offsets, outcome):
+    waves = {"clk": clock_wave(2 * len(offsets) + 1), pin: delayed(gs.window_points(quantity, value, offsets))}
+    make = setup_q if quantity == "setup" else hold_q
+    waves[f"ra_q{pin[-1]}"] = make(value, offsets, outcome)
+    return waves
+
+
+def latch_figure(pin, quantity, value, outcome, offsets=OFFSETS):
+    lines = gs.window_latch_lines(pin, quantity, value, offsets)
+    values = run_measures(lines, latch_waves(pin, quantity, value, offsets, outcome))
+    return values, values[f"{quantity}_{'rise' if value else 'fall'}_ns"]
+
+
+SETUP_LATCHES = [t for t in gs.WINDOW_LATCHES if t[1] == "setup"]
+HOLD_LATCHES = [t for t in gs.WINDOW_LATCHES if t[1] == "hold"]
+
+
+@pytest.mark.parametrize("pin, quantity, value", SETUP_LATCHES)
+def test_setup_passes_while_d_to_q_stays_within_ten_percent_of_nominal(pin, quantity, value):
+    # 0.215 ns is 7.5% over the nominal 0.2 ns and passes, 0.24 ns is 20% over and fails
+    values, figure = latch_figure(pin, quantity, value, [0.2, 0.21, 0.215, 0.24, 0.2])
     tag = "rise" if value else "fall"
-    # offsets 0.6 and 0.4 pass, 0.2 pushes clk to q out by 20%, 0.0 passes again, -0.2 ends wrong
-    measured = window_measures(pin, value, offsets, [0.5, 0.52, 0.6, 0.5, 0.5], [1, 1, 1, 1, 0])
-    measured[f"cq_nominal_{tag}"] = 0.5
-    values = evaluate_window(lines, measured)
-    assert values[f"cq_{pin}_k2"] == pytest.approx(0.6, abs=1e-6)
-    assert values[f"{quantity}_{tag}_ns"] == pytest.approx(0.4, abs=1e-6)
-    # a wrong final level fails even on time
-    measured = window_measures(pin, value, offsets, [0.5] * 5, [1, 1, 1, 0, 1])
-    measured[f"cq_nominal_{tag}"] = 0.5
-    assert evaluate_window(lines, measured)[f"{quantity}_{tag}_ns"] == pytest.approx(0.2, abs=1e-6)
-    # nothing passes: the figure is 9 ns, far over any window
-    measured = window_measures(pin, value, offsets, [0.5] * 5, [0] * 5)
-    measured[f"cq_nominal_{tag}"] = 0.5
-    assert evaluate_window(lines, measured)[f"{quantity}_{tag}_ns"] == 9
+    assert values[f"dq_nominal_{tag}"] == pytest.approx(0.2, abs=1e-6)
+    assert values[f"dq_{pin}_k2"] == pytest.approx(0.215, abs=1e-6)
+    assert values[f"off_{pin}_k2"] == pytest.approx(0.2, abs=1e-6)
+    assert figure == pytest.approx(0.2, abs=1e-6)
 
 
-def test_window_takes_the_worse_polarity_in_both_orders():
-    text = gs.inputs()
-    lines = text.splitlines()
-    for rise, fall, worst in ((0.1, -0.2, 0.1), (-0.2, 0.1, 0.1)):
-        values = evaluate_window([l for l in lines if l.startswith(".meas tran setup_ns")],
-                                 {"setup_rise_ns": rise, "setup_fall_ns": fall})
-        assert values["setup_ns"] == worst
-    assert any(l.startswith(".meas tran hold_ns param='max(hold_rise_ns, hold_fall_ns)'") for l in lines)
-    # the nominal clk to q is defined before the first pass flag that uses it
-    first_use = next(i for i, l in enumerate(lines) if "cq_nominal_rise" in l and "pass_" in l)
-    defined = next(i for i, l in enumerate(lines) if l.startswith(".meas tran cq_nominal_rise"))
-    assert defined < first_use
+@pytest.mark.parametrize("pin, quantity, value", SETUP_LATCHES)
+def test_setup_figure_is_the_smallest_offset_of_the_unbroken_passing_run(pin, quantity, value):
+    # shut out at 0.2 ns, through again at 0.0 ns: only the run from the top counts
+    assert latch_figure(pin, quantity, value, [0.2, 0.2, None, 0.2, None])[1] == pytest.approx(0.4, abs=1e-6)
+    # through to the end
+    assert latch_figure(pin, quantity, value, [0.2] * 5)[1] == pytest.approx(-0.2, abs=1e-6)
+    # a latch that shuts out even the largest offset gets 9 ns, far over any window
+    assert latch_figure(pin, quantity, value, [None] * 5)[1] == 9
 
 
-@pytest.mark.parametrize("quantity, value", [("setup", 2), ("hld", 1), ("", 0)])
-def test_window_rejects_a_garbled_test(quantity, value):
+@pytest.mark.parametrize("pin, quantity, value", SETUP_LATCHES)
+def test_setup_fails_a_q_that_never_leaves_the_test_value(pin, quantity, value):
+    lines = gs.window_latch_lines(pin, quantity, value, OFFSETS)
+    waves = latch_waves(pin, quantity, value, OFFSETS, [0.2] * 5)
+    waves[f"ra_q{pin[-1]}"] = [(0.0, value * VDD), (500.0, value * VDD)]
+    # d to q comes out negative, which no nominal can cover
+    assert run_measures(lines, waves)[f"setup_{'rise' if value else 'fall'}_ns"] == 9
+
+
+@pytest.mark.parametrize("pin, quantity, value", HOLD_LATCHES)
+def test_hold_fails_once_a_glitch_crosses_half_supply(pin, quantity, value):
+    # a dip 45% of the way to the other rail passes, one of 55% fails though q comes back
+    values, figure = latch_figure(pin, quantity, value, [0, 0.1, 0.45, 0.55, 1])
+    assert values[f"dip_{pin}_k2"] == pytest.approx((0.55 if value else 0.45) * VDD, abs=1e-6)
+    assert values[f"end_{pin}_k3"] == pytest.approx(value * VDD, abs=1e-6)
+    assert values[f"off_{pin}_k2"] == pytest.approx(0.2, abs=1e-6)
+    assert figure == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("pin, quantity, value", HOLD_LATCHES)
+def test_hold_figure_is_the_smallest_offset_of_the_unbroken_passing_run(pin, quantity, value):
+    assert latch_figure(pin, quantity, value, [0, 1, 0, 0, 0])[1] == pytest.approx(0.6, abs=1e-6)
+    assert latch_figure(pin, quantity, value, [0] * 5)[1] == pytest.approx(-0.2, abs=1e-6)
+    assert latch_figure(pin, quantity, value, [1] * 5)[1] == 9
+
+
+def deck_waves(outcomes, offsets=gs.WINDOW_OFFSETS_NS):
+    waves = {}
+    for (pin, quantity, value), outcome in zip(gs.WINDOW_LATCHES, outcomes):
+        waves.update(latch_waves(pin, quantity, value, offsets, outcome))
+    return waves
+
+
+def first_failing(count, failing_from, fail, good):
+    return [fail if k >= failing_from else good for k in range(count)]
+
+
+@pytest.mark.parametrize("worse", [1, 0])
+def test_deck_reports_the_worse_polarity_in_both_orders(worse):
+    offsets = gs.WINDOW_OFFSETS_NS
+    # the latches that capture the worse value start failing two offsets earlier
+    outcomes = []
+    for pin, quantity, value in gs.WINDOW_LATCHES:
+        failing_from = 6 if value == worse else 8
+        if quantity == "setup":
+            outcomes.append(first_failing(len(offsets), failing_from, None, 0.2))
+        else:
+            outcomes.append(first_failing(len(offsets), failing_from, 1, 0))
+    values = run_measures(gs.inputs().splitlines(), deck_waves(outcomes))
+    tags = ("rise", "fall") if worse else ("fall", "rise")
+    for quantity in ("setup", "hold"):
+        assert values[f"{quantity}_{tags[0]}_ns"] == pytest.approx(offsets[5], abs=1e-6)
+        assert values[f"{quantity}_{tags[1]}_ns"] == pytest.approx(offsets[7], abs=1e-6)
+        assert values[f"{quantity}_ns"] == pytest.approx(offsets[5], abs=1e-6)
+
+
+def test_deck_fails_without_any_one_of_its_measures():
+    lines = gs.inputs().splitlines()
+    waves = deck_waves([[0] * 12, [0] * 12, [0.2] * 12, [0.2] * 12])
+    assert run_measures(lines, waves)["setup_ns"] == pytest.approx(-0.4, abs=1e-6)
+    for stem in ("d_ra0_k3", "area_ra1_k0", "dip_ra2_k5", "end_ra3_k11", "clk_ra0_k11"):
+        missing = [l for l in lines if not l.startswith(f".meas tran {stem} ")]
+        assert len(missing) == len(lines) - 1
+        with pytest.raises(NameError):
+            run_measures(missing, waves)
+
+
+@pytest.mark.parametrize("pin, quantity, value, offsets", [
+    ("ra0", "setup", 2, (0.2, 0.1)), ("ra0", "hld", 1, (0.2, 0.1)), ("ra0", "", 0, (0.2, 0.1)),
+    ("ra0", "setup", 1, (0.1, 0.2)), ("ra0", "hold", 1, (0.2, 0.2)), ("ra0", "hold", 0, ()),
+    ("wd3", "setup", 1, (0.2, 0.1)), ("ra4", "hold", 0, (0.2, 0.1))])
+def test_window_rejects_a_garbled_test(pin, quantity, value, offsets):
     with pytest.raises(ValueError):
-        gs.window_flop_lines("ra0", quantity, value, (0.2, 0.1))
+        gs.window_latch_lines(pin, quantity, value, offsets)

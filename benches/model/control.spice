@@ -1,4 +1,4 @@
-* rf_ctrl with the macro's loads on rclk, lat_en and pre_b, for the model's block benches
+* rf_ctrl with the macro's loads on rclk, rclk_b, rwlr, lat_en and pre_b, for the model's block benches
 
 * supplies
 vdut vdd 0 {vdd}
@@ -10,39 +10,49 @@ xdrive_clk s_clk 0 0 vb vb clk sky130_fd_sc_hd__buf_2
 xdrive_re vb 0 0 vb vb re sky130_fd_sc_hd__buf_2
 xdrive_idle 0 0 0 vb vb idle sky130_fd_sc_hd__buf_2
 
-xctrl clk we_q re_q rclk wl_en_w wl_en_r pre_b lat_en vdd 0 rf_ctrl
+xctrl clk we_q re_q rdone rclk rclk_b wl_en_w wl_en_r pre_b lat_en rwlr vdd 0 rf_ctrl
 
-* rclk: the 26 input registers and their wire
+* rdone from the bench: a replica read that ends 4 ns after the second edge, past wl_en_r
+* at every corner, and a sense-inverter edge from a kit buffer
+vs_rdone s_rdone 0 pwl(0 0 28.95n 0 29.05n {vdd} 35.5n {vdd} 35.6n 0)
+xdrive_rdone s_rdone 0 0 vb vb rdone sky130_fd_sc_hd__buf_2
+
+* rwlr: the replica's stack gate and its wire; its own sense output is left alone
+xreplica rwlr pre_b rblr rdone_replica vdd 0 rf_replica
+xwire_rwlr rwlr 0 rf_wire_regq
+
+* rclk and rclk_b: the 26 input latches and their wires
 xwire_rclk rclk 0 rf_wire_rclk
-xreg_re re rclk re_q vdd 0 rf_dff
-xreg_we idle rclk we_q vdd 0 rf_dff
-.subckt idle_registers clk vdd vss
-xreg0 vss clk q0 vdd vss rf_dff
-xreg1 vss clk q1 vdd vss rf_dff
-xreg2 vss clk q2 vdd vss rf_dff
-xreg3 vss clk q3 vdd vss rf_dff
-xreg4 vss clk q4 vdd vss rf_dff
-xreg5 vss clk q5 vdd vss rf_dff
-xreg6 vss clk q6 vdd vss rf_dff
-xreg7 vss clk q7 vdd vss rf_dff
-xreg8 vss clk q8 vdd vss rf_dff
-xreg9 vss clk q9 vdd vss rf_dff
-xreg10 vss clk q10 vdd vss rf_dff
-xreg11 vss clk q11 vdd vss rf_dff
-xreg12 vss clk q12 vdd vss rf_dff
-xreg13 vss clk q13 vdd vss rf_dff
-xreg14 vss clk q14 vdd vss rf_dff
-xreg15 vss clk q15 vdd vss rf_dff
-xreg16 vss clk q16 vdd vss rf_dff
-xreg17 vss clk q17 vdd vss rf_dff
-xreg18 vss clk q18 vdd vss rf_dff
-xreg19 vss clk q19 vdd vss rf_dff
-xreg20 vss clk q20 vdd vss rf_dff
-xreg21 vss clk q21 vdd vss rf_dff
-xreg22 vss clk q22 vdd vss rf_dff
-xreg23 vss clk q23 vdd vss rf_dff
+xwire_rclk_b rclk_b 0 rf_wire_rclk
+xreg_re re rclk rclk_b re_q vdd 0 rf_dlat
+xreg_we idle rclk rclk_b we_q vdd 0 rf_dlat
+.subckt idle_registers clk clk_b vdd vss
+xreg0 vss clk clk_b q0 vdd vss rf_dlat
+xreg1 vss clk clk_b q1 vdd vss rf_dlat
+xreg2 vss clk clk_b q2 vdd vss rf_dlat
+xreg3 vss clk clk_b q3 vdd vss rf_dlat
+xreg4 vss clk clk_b q4 vdd vss rf_dlat
+xreg5 vss clk clk_b q5 vdd vss rf_dlat
+xreg6 vss clk clk_b q6 vdd vss rf_dlat
+xreg7 vss clk clk_b q7 vdd vss rf_dlat
+xreg8 vss clk clk_b q8 vdd vss rf_dlat
+xreg9 vss clk clk_b q9 vdd vss rf_dlat
+xreg10 vss clk clk_b q10 vdd vss rf_dlat
+xreg11 vss clk clk_b q11 vdd vss rf_dlat
+xreg12 vss clk clk_b q12 vdd vss rf_dlat
+xreg13 vss clk clk_b q13 vdd vss rf_dlat
+xreg14 vss clk clk_b q14 vdd vss rf_dlat
+xreg15 vss clk clk_b q15 vdd vss rf_dlat
+xreg16 vss clk clk_b q16 vdd vss rf_dlat
+xreg17 vss clk clk_b q17 vdd vss rf_dlat
+xreg18 vss clk clk_b q18 vdd vss rf_dlat
+xreg19 vss clk clk_b q19 vdd vss rf_dlat
+xreg20 vss clk clk_b q20 vdd vss rf_dlat
+xreg21 vss clk clk_b q21 vdd vss rf_dlat
+xreg22 vss clk clk_b q22 vdd vss rf_dlat
+xreg23 vss clk clk_b q23 vdd vss rf_dlat
 .ends
-xreg_others rclk vdd 0 idle_registers
+xreg_others rclk rclk_b vdd 0 idle_registers
 xwire_re_q re_q 0 rf_wire_regq
 xwire_we_q we_q 0 rf_wire_regq
 

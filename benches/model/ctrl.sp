@@ -1,4 +1,4 @@
-* rf_ctrl: clk to wl_en_r and to lat_en, with the loads of the macro
+* rf_ctrl: clk to wl_en_r, wl_en_r to the replica word line and rdone to lat_en, with the loads of the macro
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/rf_loads.spice
@@ -16,7 +16,8 @@ xwire_px3 px3 0 rf_wire_predec
 
 * second clk edge, 25 ns
 .meas tran t_clk_wlen trig v(clk) val='vdd/2' rise=1 td=24n targ v(wl_en_r) val='vdd/2' rise=1 td=24n
-.meas tran t_clk_laten trig v(clk) val='vdd/2' rise=1 td=24n targ v(lat_en) val='vdd/2' rise=1 td=24n
+.meas tran t_wlen_rwlr trig v(wl_en_r) val='vdd/2' rise=1 td=24n targ v(rwlr) val='vdd/2' rise=1 td=24n
+.meas tran t_rdone_laten trig v(rdone) val='vdd/2' rise=1 td=24n targ v(lat_en) val='vdd/2' rise=1 td=24n
 * lat_en edge for the latch bench, 10 to 90 %
 .meas tran t_laten_rise trig v(lat_en) val='0.1*vdd' rise=1 td=24n targ v(lat_en) val='0.9*vdd' rise=1 td=24n
 

@@ -2,16 +2,16 @@
 `timescale 1ns / 1ps
 
 module model_access_tb #(
-  parameter real T_CLK_WLEN_NS  = 0.0,
-  parameter real T_WLEN_RWL_NS  = 0.0,
-  parameter real C_RBL_FF       = 0.0,
-  parameter real DV_TRIP_MV     = 0.0,
-  parameter real I_STACK_UA     = 0.0,
-  parameter real I_KEEPER_UA    = 0.0,
-  parameter real T_SENSE_NS     = 0.0,
-  parameter real T_LATCH_NS     = 0.0,
-  parameter real T_CLK_LATEN_NS = 0.0,
-  parameter real T_LATEN_RD_NS  = 0.0
+  parameter real T_CLK_WLEN_NS    = 0.0,
+  parameter real T_WLEN_RWL_NS    = 0.0,
+  parameter real T_WLEN_RWLR_NS   = 0.0,
+  parameter real C_RBL_FF         = 0.0,
+  parameter real DV_TRIP_MV       = 0.0,
+  parameter real I_STACK_UA       = 0.0,
+  parameter real I_KEEPER_UA      = 0.0,
+  parameter real T_SENSE_NS       = 0.0,
+  parameter real T_RDONE_LATEN_NS = 0.0,
+  parameter real T_LATEN_RD_NS    = 0.0
 );
 
   localparam real PERIOD_NS = 20.0;
@@ -25,10 +25,9 @@ module model_access_tb #(
   logic [15:0] rd;
 
   rf16x16_model #(
-    .T_CLK_WLEN_NS(T_CLK_WLEN_NS), .T_WLEN_RWL_NS(T_WLEN_RWL_NS), .C_RBL_FF(C_RBL_FF),
-    .DV_TRIP_MV(DV_TRIP_MV), .I_STACK_UA(I_STACK_UA), .I_KEEPER_UA(I_KEEPER_UA),
-    .T_SENSE_NS(T_SENSE_NS), .T_LATCH_NS(T_LATCH_NS), .T_CLK_LATEN_NS(T_CLK_LATEN_NS),
-    .T_LATEN_RD_NS(T_LATEN_RD_NS)
+    .T_CLK_WLEN_NS(T_CLK_WLEN_NS), .T_WLEN_RWL_NS(T_WLEN_RWL_NS), .T_WLEN_RWLR_NS(T_WLEN_RWLR_NS),
+    .C_RBL_FF(C_RBL_FF), .DV_TRIP_MV(DV_TRIP_MV), .I_STACK_UA(I_STACK_UA), .I_KEEPER_UA(I_KEEPER_UA),
+    .T_SENSE_NS(T_SENSE_NS), .T_RDONE_LATEN_NS(T_RDONE_LATEN_NS), .T_LATEN_RD_NS(T_LATEN_RD_NS)
   ) dut (.*);
 
   always #(PERIOD_NS / 2) clk = ~clk;
@@ -62,13 +61,13 @@ module model_access_tb #(
   initial begin
     $display("T_CLK_WLEN_NS = %0.6g", T_CLK_WLEN_NS);
     $display("T_WLEN_RWL_NS = %0.6g", T_WLEN_RWL_NS);
+    $display("T_WLEN_RWLR_NS = %0.6g", T_WLEN_RWLR_NS);
     $display("C_RBL_FF = %0.6g", C_RBL_FF);
     $display("DV_TRIP_MV = %0.6g", DV_TRIP_MV);
     $display("I_STACK_UA = %0.6g", I_STACK_UA);
     $display("I_KEEPER_UA = %0.6g", I_KEEPER_UA);
     $display("T_SENSE_NS = %0.6g", T_SENSE_NS);
-    $display("T_LATCH_NS = %0.6g", T_LATCH_NS);
-    $display("T_CLK_LATEN_NS = %0.6g", T_CLK_LATEN_NS);
+    $display("T_RDONE_LATEN_NS = %0.6g", T_RDONE_LATEN_NS);
     $display("T_LATEN_RD_NS = %0.6g", T_LATEN_RD_NS);
 
     // rows 7 and 12 hold 1, every other row 0, as in the access bench

@@ -20,17 +20,17 @@
 .meas tran t_access_01 param='rise01 - edge1'
 .meas tran t_access_10 param='fall10 - edge3'
 
-* stages of the 0 to 1 read; the bitline is split at the sense trip of the column bench
+* stages of the 0 to 1 read: the column under test, then the replica that opens the latch; each
+* bitline is split at the sense trip of the column bench
 .meas tran t_clk_wlen trig v(clk) val='vdd/2' rise=1 td=24.9n targ v(wl_en_r) val='vdd/2' rise=1 td=24.9n
 .meas tran t_wlen_rwl trig v(wl_en_r) val='vdd/2' rise=1 td=24.9n targ v(rwl7) val='vdd/2' rise=1 td=24.9n
 .meas tran t_rwl_trip trig v(rwl7) val='vdd/2' rise=1 td=24.9n targ v(xcol.rbl) val=@VTRIP@ fall=1 td=24.9n
 .meas tran t_trip_sout trig v(xcol.rbl) val=@VTRIP@ fall=1 td=24.9n targ v(xcol.sout) val='vdd/2' rise=1 td=24.9n
-.meas tran t_sout_rd trig v(xcol.sout) val='vdd/2' rise=1 td=24.9n targ v(rd) val='vdd/2' rise=last from=25n to=35n
-.meas tran t_clk_laten_01 trig v(clk) val='vdd/2' rise=1 td=24.9n targ v(lat_en) val='vdd/2' rise=1 td=24.9n
-
-* stages of the 1 to 0 read
-.meas tran t_clk_laten trig v(clk) val='vdd/2' rise=1 td=64.9n targ v(lat_en) val='vdd/2' rise=1 td=64.9n
-.meas tran t_laten_rd trig v(lat_en) val='vdd/2' rise=1 td=64.9n targ v(rd) val='vdd/2' fall=last from=65n to=75n
+.meas tran t_wlen_rwlr trig v(wl_en_r) val='vdd/2' rise=1 td=24.9n targ v(rwlr) val='vdd/2' rise=1 td=24.9n
+.meas tran t_rwlr_trip trig v(rwlr) val='vdd/2' rise=1 td=24.9n targ v(rblr) val=@VTRIP@ fall=1 td=24.9n
+.meas tran t_trip_rdone trig v(rblr) val=@VTRIP@ fall=1 td=24.9n targ v(rdone) val='vdd/2' rise=1 td=24.9n
+.meas tran t_rdone_laten trig v(rdone) val='vdd/2' rise=1 td=24.9n targ v(lat_en) val='vdd/2' rise=1 td=24.9n
+.meas tran t_laten_rd trig v(lat_en) val='vdd/2' rise=1 td=24.9n targ v(rd) val='vdd/2' rise=last from=25n to=35n
 
 * final rd of each read: rows 3 and 15 hold 0, rows 7 and 12 hold 1, and rd stays high through
 * the 1 after 1 read
