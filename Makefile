@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAF_LAYOUTS := rf_bitcell rf_wdrv rf_rdsense rf_olatch
+LEAF_LAYOUTS := rf_bitcell rf_wdrv rf_rdsense rf_olatch rf_repcell
 
 .PHONY: all setup netlist layout generated groups pytest pattern bench signoff freeze plots mc sizing model logic coverage flow test
 
@@ -33,8 +33,8 @@ build/cells/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@test -s $@
 
-# layout: each leaf block alone, then the column that places them
-layout: $(patsubst %,build/layout/%.gds,$(LEAF_LAYOUTS)) build/layout/rf_column.gds
+# layout: each leaf block alone, then the column and the replica bitline that place them
+layout: $(patsubst %,build/layout/%.gds,$(LEAF_LAYOUTS)) build/layout/rf_column.gds build/layout/rf_replica.gds
 
 build/layout/groups.tcl: sizing/groups.toml scripts/groups.py
 	$(PYTHON) scripts/groups.py tcl
@@ -44,7 +44,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl build/layout/groups.tcl
 	BLOCK=$* $(MAGIC) layout/draw.tcl > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
-build/layout/rf_column.gds: $(patsubst %,layout/%.tcl,$(LEAF_LAYOUTS))
+build/layout/rf_column.gds: layout/rf_wdrv.tcl layout/rf_bitcell.tcl layout/rf_rdsense.tcl layout/rf_olatch.tcl
+build/layout/rf_replica.gds: layout/rf_repcell.tcl layout/rf_rdsense.tcl
 
 # regenerate the typed-out array and the seeded stimulus
 generated:
@@ -82,7 +83,7 @@ sizing: setup netlist layout
 	$(PYTHON) scripts/size_loop.py
 
 # datasheet curves: read cycles and access against supply at typical, the butterfly at 1.6 V,
-# the write-margin spread of make mc (run it first), the power breakdown and the column layout
+# the write-margin spread of make mc (run it first), the power breakdown, the column and the replica
 plots: setup netlist layout
 	signoff sim signoff/regfile.toml access --corner tt
 	$(PYTHON) scripts/plot_read_cycle.py
@@ -95,6 +96,8 @@ plots: setup netlist layout
 	$(PYTHON) scripts/plot_datasheet.py power build/signoff/curves_power/spec/power/tt doc/power.png
 	$(PYTHON) scripts/plot_layout.py build/layout/rf_column.gds doc/column_layout.png --turn --width 10 \
 		--title "rf_column: write driver at the left, cells 0 to 15, then sense and latch"
+	$(PYTHON) scripts/plot_layout.py build/layout/rf_replica.gds doc/replica_layout.png --turn --width 10 \
+		--title "rf_replica: read stacks 0 to 15 (stack 0 on rwl), then the column's sense"
 
 # real-number model against the transistors at one corner: make model CORNER=ss_cold
 model: netlist layout

@@ -65,7 +65,6 @@ xrdec ra_q0 ra_q1 ra_q2 ra_q3 wl_en_r
 
 * replica bitline
 xreplica rwlr pre_b rblr rdone vdd 0 rf_replica
-xwire_rblr rblr 0 rf_wire_bitline
 
 * column under test
 xcol wd_q0 pre_b lat_en rd

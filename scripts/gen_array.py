@@ -58,9 +58,9 @@ def array():
     # the row wires lie inside the drawn columns, whose extraction holds them
     lines += [f"xcol{c} d{c} pre_b lat_en rd{c} {word_lines} vcell vwd vrs vlat vss rf_column"
               for c in range(COLUMNS)]
-    lines += ["* replica bitline beside column 0, with its estimated bitline wire",
+    # the drawn replica's extraction holds its bitline wire
+    lines += ["* replica bitline beside column 0",
               "xreplica rwlr pre_b rblr rdone vrs vss rf_replica",
-              "xwire_rblr rblr vss rf_wire_bitline",
               ".ends", ""]
     return "\n".join(wrap(line) if line else line for line in lines)
 

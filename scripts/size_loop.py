@@ -26,7 +26,8 @@ ROOT = Path(__file__).resolve().parent.parent
 STEPS = 12
 # access times closer than this are a tie, which the smaller area breaks
 TIE_NS = 0.001
-GDS = Path("build/layout/rf_column.gds")
+# the groups are drawn in the column and in the replica bitline, so the area is both rectangles
+GDS = (Path("build/layout/rf_column.gds"), Path("build/layout/rf_replica.gds"))
 # the typical corner alone, at its own temperature, on one core
 ACCESS_RUN = "access tt temp=27.0"
 COPY_EXCLUDES = ("build", ".git", "__pycache__", ".pytest_cache")
@@ -144,7 +145,7 @@ class Workers:
                 if done.returncode != 0:
                     raise RuntimeError(f"{target.name}: {' '.join(command)} exited with {done.returncode}, see {log}")
                 output = done.stdout
-        return freeze_reference.parse_access(output, ACCESS_RUN), gds_area_um2(target / GDS)
+        return freeze_reference.parse_access(output, ACCESS_RUN), sum(gds_area_um2(target / gds) for gds in GDS)
 
     def evaluate_many(self, candidates):
         results = []

@@ -8,11 +8,6 @@
 c1 n vss '96 * wire_ff_per_um * 1f'
 .ends
 
-* replica bitline, as long as the drawn column's rbl (12.4 fF of extracted wire)
-.subckt rf_wire_bitline n vss
-c1 n vss '50 * wire_ff_per_um * 1f'
-.ends
-
 * register clock phase to the 26 input latches (100 um)
 .subckt rf_wire_rclk n vss
 c1 n vss '100 * wire_ff_per_um * 1f'
