@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 840 -350 0 0 {name=l23 lab=qb}
 C {devices/lab_pin.sym} 840 -380 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -380 0 0 {name=M7
 L=0.15
-W=0.63
+W=0.7
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 1080 -350 0 0 {name=l27 lab=rs}
 C {devices/lab_pin.sym} 1080 -380 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -260 0 0 {name=M8
 L=0.15
-W=0.63
+W=0.7
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0

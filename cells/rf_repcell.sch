@@ -12,7 +12,7 @@ C {devices/iopin.sym} 500 -500 0 0 {name=p3 lab=vdd}
 C {devices/iopin.sym} 500 -470 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -380 0 0 {name=M1
 L=0.15
-W=0.63
+W=0.7
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} 120 -350 0 0 {name=l3 lab=rs}
 C {devices/lab_pin.sym} 120 -380 0 1 {name=l4 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -260 0 0 {name=M2
 L=0.15
-W=0.63
+W=0.7
 ad="'W * 0.29'" pd="'2 * (W + 0.29)'"
 as="'W * 0.29'" ps="'2 * (W + 0.29)'"
 nrd=0 nrs=0
