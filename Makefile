@@ -70,13 +70,17 @@ bench: netlist
 freeze: netlist
 	$(PYTHON) scripts/freeze_reference.py
 
-# long mismatch run of the cell margins at the corners where each is worst (not in CI)
+# long mismatch runs (not in CI): the cell margins at the corners where each is worst, and the
+# read timing of the replica at the corner where CI finds its margin lowest
 MC_SAMPLES ?= 1000
 MC_CORNERS ?= sf_cold,fs_hot,ss_cold
+MC_TIMING_CORNER ?= ss_cold
 MC_CORES ?= 8
-mc: setup netlist
+mc: setup netlist layout
 	signoff sim signoff/regfile.toml hold write --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/signoff/mc
 	$(PYTHON) scripts/mc_summary.py build/signoff/mc --samples $(MC_SAMPLES) --out build/mc_summary.md
+	signoff sim signoff/regfile.toml timing --corner $(MC_TIMING_CORNER) --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/signoff/mc_timing
+	$(PYTHON) scripts/mc_summary.py build/signoff/mc_timing --samples $(MC_SAMPLES) --bench timing --out build/mc_timing_summary.md
 
 # layout-aware sizing of the matched groups, twelve steps on the extracted column (not in CI)
 sizing: setup netlist layout

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Summary of a long mismatch run of the hold and write benches (make mc).
+"""Summary of a long mismatch run of the hold, write and read-timing benches (make mc).
 
 Reads each sample's figure from its run folder (run.log, or post.log for the hold margin),
 and prints per bench and corner: samples, mean, sigma, lowest sample, mean less 4 sigma, and
@@ -12,8 +12,9 @@ import statistics
 import sys
 from pathlib import Path
 
-FIGURES = {"hold": "snm_mv", "write": "wl_margin_mv"}
-SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_vdd_(?P<vdd>[\d.]+)_sample_(?P<sample>\d+)$")
+FIGURES = {"hold": "snm_mv", "write": "wl_margin_mv", "timing": "margin_open_mv"}
+# the cell benches run at a set supply (ss_cold_vdd_1.6_sample_7), the timing bench at the corner's
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)(?:_vdd_(?P<vdd>[\d.]+))?_sample_(?P<sample>\d+)$")
 
 
 def read_figure(folder, name):
@@ -92,9 +93,11 @@ def main():
     parser.add_argument("run_folder")
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--out")
+    parser.add_argument("--bench", action="append", choices=sorted(FIGURES),
+                        help="a bench to summarise, once for each; hold and write when none is given")
     args = parser.parse_args()
     rows = []
-    for bench in FIGURES:
+    for bench in args.bench or ["hold", "write"]:
         for corner, values in sorted(collect(args.run_folder, bench, args.samples).items()):
             rows.append((bench, corner, summary(values)))
     text = table(rows)

@@ -24,8 +24,9 @@ MIN_DC_POINTS = 50
 # 50 ps and 1 ns, so one fixed ramp serves every corner.
 CAP_RAMP_S = 0.1e-9
 
-# lat_en's 10 to 90 % edge is 0.8 of the straight ramp that stands for it in the latch bench
-LATEN_SWING = 0.8
+# lat_en's 10 to 50 % edge is 0.4 of the straight ramp that stands for it in the latch bench; the
+# upper half is left out, as a slow lat_en pulse can end before it gets there
+LATEN_SWING = 0.4
 
 SPICE_ERROR = re.compile(
     r"^\s*(error|fatal)\b(?!\s*=)|^\s*error:|failed!|timestep too small|simulation\(s\) aborted|no such vector|"

@@ -50,3 +50,13 @@ def test_a_garbled_figure_fails(tmp_path, text):
 def test_no_runs_fail(tmp_path):
     with pytest.raises(ValueError):
         mc.collect(tmp_path, "hold", 10)
+
+
+def test_timing_samples_run_at_the_corner_supply(tmp_path):
+    for k, value in enumerate([730.0, 700.0, 760.0], start=1):
+        folder = tmp_path / "spec" / "timing" / f"ss_cold_sample_{k}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"margin_open_mv = {value}\nmargin_close_mv = {value + 20}\n")
+    values = mc.collect(tmp_path, "timing", 3)
+    assert values == {"ss_cold": [730.0, 700.0, 760.0]}
+    assert mc.summary(values["ss_cold"])["lowest"] == 700.0

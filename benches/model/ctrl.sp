@@ -18,8 +18,8 @@ xwire_px3 px3 0 rf_wire_predec
 .meas tran t_clk_wlen trig v(clk) val='vdd/2' rise=1 td=24n targ v(wl_en_r) val='vdd/2' rise=1 td=24n
 .meas tran t_wlen_rwlr trig v(wl_en_r) val='vdd/2' rise=1 td=24n targ v(rwlr) val='vdd/2' rise=1 td=24n
 .meas tran t_rdone_laten trig v(rdone) val='vdd/2' rise=1 td=24n targ v(lat_en) val='vdd/2' rise=1 td=24n
-* lat_en edge for the latch bench, 10 to 90 %
-.meas tran t_laten_rise trig v(lat_en) val='0.1*vdd' rise=1 td=24n targ v(lat_en) val='0.9*vdd' rise=1 td=24n
+* lat_en edge for the latch bench, 10 to 50 %
+.meas tran t_laten_rise trig v(lat_en) val='0.1*vdd' rise=1 td=24n targ v(lat_en) val='0.5*vdd' rise=1 td=24n
 
 .control
 set num_threads=1
