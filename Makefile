@@ -74,7 +74,7 @@ freeze: netlist
 # read timing of the replica at the corner where CI finds its margin lowest
 MC_SAMPLES ?= 1000
 MC_CORNERS ?= sf_cold,fs_hot,ss_cold
-MC_TIMING_CORNER ?= ss_cold
+MC_TIMING_CORNER ?= sf_cold
 MC_CORES ?= 8
 mc: setup netlist layout
 	signoff sim signoff/regfile.toml hold write --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/signoff/mc

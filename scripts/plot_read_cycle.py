@@ -13,7 +13,8 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "regfile.sim.access" / "spec" / "access" / "tt"
 TRACES = (("clk", "v(clk)"), ("pre_b", "v(pre_b)"), ("rwl7", "v(rwl7)"),
-          ("rwl12", "v(rwl12)"), ("rbl", "v(xcol.rbl)"), ("rd", "v(rd)"))
+          ("rwl12", "v(rwl12)"), ("rbl", "v(xcol.rbl)"), ("rdone", "v(rdone)"), ("lat_en", "v(lat_en)"),
+          ("rd", "v(rd)"))
 
 
 def read_columns(path, count):
@@ -52,7 +53,7 @@ def main():
     args = parser.parse_args()
     with tempfile.TemporaryDirectory() as work:
         time, traces = simulate(Path(args.run), Path(work))
-    figure, axes = plt.subplots(len(TRACES), 1, sharex=True, figsize=(6.4, 5.6))
+    figure, axes = plt.subplots(len(TRACES), 1, sharex=True, figsize=(6.4, 7.0))
     for axis, (label, _), values in zip(axes, TRACES, traces):
         axis.plot([t * 1e9 for t in time], values, linewidth=1)
         axis.set_ylabel(label, rotation=0, ha="right", va="center")
@@ -61,7 +62,7 @@ def main():
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (ns)")
     axes[-1].set_xlim(20, 85)
-    axes[0].set_title("Reads of rows 7, 12 and 15 (1, 1, 0) at tt, 1.8 V, 27 C (extracted column)", fontsize=9)
+    axes[0].set_title("Reads of rows 7, 12 and 15 (1, 1, 0) at tt, 1.8 V, 27 C (extracted column and replica)", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=80)
 
