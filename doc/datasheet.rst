@@ -9,24 +9,28 @@ engine, ``rf_bist``, sits in front of the macro, so the production tester can sc
 at 1.6 V. A real-number SystemVerilog model stands in for the macro in system simulation.
 
 Every figure below says where it comes from: the transistor schematic, the extracted drawn
-column inside the schematic periphery, or the model. Unless a row names another run, the figures
-come from ``signoff run signoff/regfile.toml`` on commit ebd607b (the run of the README's
-results).
+column and replica inside the schematic periphery, or the model. Unless a row names another run,
+the figures come from ``make signoff`` (``signoff run`` on ``signoff/column.toml`` and
+``signoff/regfile.toml``) on commit 966167d, the run of the README's results.
 
 Features
 --------
 
-- 16 words of 16 bits, one write port and one read port, both registered at the rising clk edge.
+- 16 words of 16 bits, one write port and one read port, both sampled at the rising clk edge
+  by input latches that are open while clk is low.
 - 8T cells with a decoupled two-transistor read stack, so a read never disturbs a cell.
-- Read access of 3.54 ns at the slowest corner against a 5 ns limit (2.09 ns
-  at 1.8 V, 27 C).
+- Read timed by a replica bitline: the read word line ends, the output latch opens once and the
+  precharge restarts when the replica has read, so ``rd`` changes once a read.
+- Read access of 4.45 ns at the slowest corner against a 5 ns limit (2.57 ns at 1.8 V, 27 C).
+- 249.2 uW with both ports active at 50 MHz on random data, at 1.8 V, 27 C.
 - Static decoders and word-line drivers, gated by the port enables, so a cycle with ``we`` low
   writes nothing and a cycle with ``re`` low leaves ``rd`` unchanged.
-- Standby current of 0.76 uA at 1.95 V, 125 C, fast corner, with clk stopped low.
+- Standby current of 0.74 uA at 1.95 V, 125 C, fast corner, with clk stopped low.
 - March C- engine with two data backgrounds (0x0000 and 0x5555) and its own input
   multiplexer, 100% coverage of the 6784 injected faults on the model.
-- Real-number model within 5.9% of the transistors on read access at every corner.
-- Drawn critical column of 6.40 x 65.07 um (416.45 um2).
+- Real-number model within 6.6% of the transistors on read access at every corner.
+- Drawn critical column of 6.40 x 63.95 um (409.28 um2) and replica bitline of 6.40 x 51.12 um
+  (327.17 um2).
 
 Block diagram
 -------------
@@ -36,11 +40,12 @@ Block diagram
    test_mode, start ─► rf_bist: March C- engine and input multiplexer ─► done, fail, fail_addr[3:0]
    sys_* ports ──────►    │ we, wa, wd, re, ra                ▲ rd
                           ▼                                   │
-   clk ─────────► rf_ctrl ──► rclk, wl_en_w, wl_en_r, pre_b, lat_en
-   we, wa[3:0] ─► rf_dff x5 ──► write decoder (rf_predec x2, rf_wldrv x16) ─► wwl[15:0]
-   re, ra[3:0] ─► rf_dff x5 ──► read decoder  (rf_predec x2, rf_wldrv x16) ─► rwl[15:0]
-   wd[15:0] ───► rf_dff x16 ─► rf_wdrv x16 ─► wbl, wblb ─┐
-                                                          ▼
+   clk ─────────► rf_ctrl ──► rclk, rclk_b, wl_en_w, wl_en_r, pre_b, lat_en, rwlr
+                    ▲ rdone ◄── rf_replica: 16 rf_repcell and the column's sense, on rwlr
+   we, wa[3:0] ─► rf_dlat x5 ──► write decoder (rf_predec x2, rf_wldrv x16) ─► wwl[15:0]
+   re, ra[3:0] ─► rf_dlat x5 ──► read decoder  (rf_predec x2, rf_wldrv x16) ─► rwl[15:0]
+   wd[15:0] ───► rf_dlat x16 ─► rf_wdrv x16 ─► wbl, wblb ─┐
+                                                           ▼
                           rf_array: 16 columns, each 16 rf_bitcell on wbl, wblb and rbl
                                     rbl ─► rf_rdsense ─► rf_olatch ─► rd[15:0]
 
@@ -119,15 +124,24 @@ Pins
 Timing
 ------
 
-At the rising edge of clk the 26 input registers capture both ports, and the decoders and write
-drivers settle behind them. ``rf_ctrl`` delays clk through a chain that outlasts register plus
-decode by at least 25% at every corner, and then raises the word-line enables. The write word
-line rises only with ``we``, the read word line and the latch enable only with ``re``. The read
-bitline is released from precharge just before the read word line rises. A stored 1 discharges
-it through the read stack and the skewed-inverter sense switches. The latch enable rises a
-two-inverter delay after the read word-line enable, and the transparent latch then passes the
-bit to ``rd``. The falling edge of clk closes the word lines and the latch, and precharge
-restarts only after the read word line has fallen.
+The 26 input registers are latches that are open while clk is low and close one inverter delay
+after clk rises, so the level at the pins at the rising edge is the one the cycle uses. An input
+that changes in the low phase passes straight to the decoders and write drivers, which then
+settle before the edge. ``rf_ctrl`` delays clk through a chain that outlasts capture plus decode
+by at least 25% at every corner, and then raises the word-line enables. The write word line
+rises only with ``we``, the read word line only with ``re``. The read bitline is released from
+precharge just before the read word line rises, and a stored 1 discharges it through the read
+stack so that the skewed-inverter sense switches.
+
+The read is timed by a replica bitline beside column 0. It holds sixteen read stacks, one of
+them on a replica word line that ``rf_ctrl`` drives through a copy of the predecoder gate and
+the word-line driver, and it is drawn with the column's bitline wire and the column's own
+precharge and sense. Its stack always reads 1, so its sense output ``rdone`` rises when a
+column reading 1 has switched. ``rdone`` sets a read stop in ``rf_ctrl`` that ends the read word
+line at once, opens the output latch for a pulse of about 0.9 ns at tt, and restarts the
+precharge once the latch has closed and the replica word line is low. The stop is cleared while
+clk is low. The falling edge of clk closes the write word line, and the input latches open only
+after the delayed clock falls, about 1.2 ns later at tt, when both word lines are off.
 
 One cycle, not to scale::
 
@@ -135,9 +149,12 @@ One cycle, not to scale::
    inputs   ====X=======valid=====X===============================================X=====
                 |<-0.3->|<--0.6-->|
                  setup      hold
-   rwl, wwl _________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^\_____________________________
-   pre_b    ________________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\__________________________
-   lat_en   ___________________/^^^^^^^^^^^^^^^^^^^^^^^^^\_____________________________
+   wwl      _________________/^^^^^^^^^^^^^^^^^^^^^^^^^^\______________________________
+   rwl      _________________/^^^^^^^\________________________________________________
+   rdone    _____________________/^^^^^^^\____________________________________________
+   lat_en   _______________________/^^^^\_____________________________________________
+   pre_b    ________________/^^^^^^^^^^^^^\___________________________________________
+   rclk     ____________/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\_______________________
    rd       =========================X==========================================
                         |<---------->|
                         access, clk to rd, at most 5 ns
@@ -155,34 +172,34 @@ One cycle, not to scale::
      - 0.3
      -
      - ns
-     - -0.08 ns needed
+     - @SETUP@ ns needed
    * - Input hold after the rising clk edge
      - 0.6
      -
      - ns
-     - 0.44 ns needed
+     - @HOLD@ ns needed
    * - Read access, rising clk to rd
      -
      - 5
      - ns
-     - 3.54 ns
+     - @ACCESS@ ns
 
-The input registers run on a buffered copy of clk that lags the pin by 0.2 to 0.4 ns, so the
-input window sits mostly after the edge. A register on the same clk that drives these inputs
-must hold its old output for 0.6 ns, which usually means hold buffers in the driving logic.
-``rf_bist`` meets this by driving the macro from the falling edge. A read and a write to the
-same address in one cycle is outside the contract, and the model flags it.
+A rising input needs about 0.15 ns more hold than a falling one, because the latch's pass-gate
+pfet is turned off by ``rclk`` one inverter after the nfet by ``rclk_b``. A register on the same
+clk that drives these inputs must hold its old output for 0.6 ns, which usually means hold
+buffers in the driving logic. ``rf_bist`` meets this by driving the macro from the falling edge.
+A read and a write to the same address in one cycle is outside the contract, and the model
+flags it.
 
 Read data during a read
 -----------------------
 
-``rd`` changes only where the data read changes. A bit that reads 1 rises once the bitline has
-discharged through the sense, and never before the latch opens. A bit that reads 0 after a 1
-falls when the latch opens, because the precharged bitline holds the sense output low. A 1 read
-after a 1 stays high through the cycle, because the latch opens only after the bitline has had
-time to discharge (row ``access_errors`` counts a dip below half supply). With ``re`` low, ``rd``
-holds the last word read, and after power-up ``rd`` is unknown until the first read. The cells,
-flops and latches power up in an unknown state.
+``rd`` changes once a read, when the latch opens, and only where the data read changes. Both a
+1 and a 0 appear at the same time, the access time, because the replica opens the latch only
+after the slowest column reading 1 has switched (row ``access_errors`` counts a read whose
+``rd`` crosses half supply more than once, and a dip of ``rd`` or of the latch's storage node in
+a 1 after a 1). With ``re`` low, ``rd`` holds the last word read, and after power-up ``rd`` is
+unknown until the first read. The cells and latches power up in an unknown state.
 
 .. figure:: read_cycle.png
 
@@ -208,17 +225,17 @@ Electrical characteristics
      - extracted
    * - Read access, rising clk to latched rd
      - at most 5 ns
-     - 3.54 ns
+     - 4.45 ns
      - ss_cold, -40 C
      - extracted
    * - Read access at typical
      -
-     - 2.09 ns
+     - 2.57 ns
      - tt
      - extracted
    * - Read-bitline margin above the sense trip, 15 leaking cells
      - at least 200 mV
-     - 1008 mV
+     - 1009 mV
      - ff_hot
      - extracted
    * - Hold noise margin at 1.6 V, mean of 30 samples
@@ -253,28 +270,28 @@ Electrical characteristics
      - schematic
    * - Power, both ports active at 50 MHz, random data
      - at most 250 uW
-     - 282.5 uW, not met
+     - 249.2 uW
      - tt
      - extracted
    * - Power drawn through the input pins (apart)
      -
-     - 5.4 uW
+     - 8.7 uW
      - tt
      - extracted
    * - Standby current, clk stopped low
      - at most 5 uA (stretch)
-     - 0.76 uA
+     - 0.74 uA
      - ff_hot
      - extracted
    * - Extracted access against the frozen schematic reference
      - at most 3.5% (stretch)
-     - 11.1%, not met
+     - 1.8%
      - tt
      - extracted
    * - Model against the transistors on read access
      - at most 10%
-     - 5.9%
-     - sf_cold
+     - 6.6%
+     - ff_hot
      - model
    * - March C- coverage of the injected faults
      - 100%
@@ -283,40 +300,63 @@ Electrical characteristics
      - model
    * - Input setup needed at the pins
      - at most 0.3 ns
-     - -0.08 ns
+     - 0.08 ns
      - ss_cold
      - schematic
    * - Input hold needed at the pins
      - at most 0.6 ns
-     - 0.44 ns
-     - sf_cold
+     - 0.27 ns
+     - fs_hot
      - schematic
-   * - Precharge restart after the read word line falls
+   * - Read timing: rbl below the sense trip when the latch opens, mean of 30 samples
+     - at least 100 mV
+     - 617 mV
+     - sf_cold
+     - extracted
+   * - Read timing, sigma of 30 samples
+     - at most 50 mV (stretch)
+     - 33.4 mV
+     - fs_hot
+     - extracted
+   * - Read timing, worst mean less 4 sigma
+     - at least 100 mV
+     - 483 mV
+     -
+     - extracted
+   * - Precharge restart after the read word line is off
      - at least 0
-     - 0.19 ns
-     - tt
+     - 0.51 ns
+     - ff_hot, -40 C
      - extracted
    * - Precharge release before the read word line rises
      - at least 0
-     - 0.22 ns
+     - 0.10 ns
+     - ff_hot, -40 C
+     - extracted
+   * - Read enable over capture plus decode delay
+     - at least 1.25
+     - 2.10
+     - sf_cold, -40 C
+     - schematic
+   * - Input latches open after both word lines are off
+     - at least 0
+     - 0.49 ns
      - ff_hot
      - extracted
-   * - Read enable over register plus decode delay
-     - at least 1.25
-     - 1.34
-     - ff_hot
-     - schematic
 
 Where names the corner that gives the worst figure over the five corners (tt 1.8 V 27 C,
 ss_cold 1.6 V -40 C, ff_hot 1.95 V 125 C, sf_cold 1.6 V -40 C, fs_hot 1.6 V 125 C), each at
-its own temperature and, for the access time, at -40 and 125 C too. The margins under mismatch
-use 30 fixed-seed samples at every corner in CI. A run of 1000 samples (``make mc`` on commit
-abe0ca8) gave 429 mV for the hold margin's mean less 4 sigma and 478 mV for the write margin's.
-The power row is out of reach by sizing, and its three attempts are in the failure notes.
+its own temperature and, for the rows of the access bench, at -40, 27 and 125 C too. The cell
+margins under mismatch use 30 fixed-seed samples at every corner in CI, and the read timing 30
+at ss_cold, sf_cold and fs_hot. A run of 1000 samples of the cell margins (``make mc`` on commit
+abe0ca8) gave 429 mV for the hold margin's mean less 4 sigma and 478 mV for the write margin's;
+the cell's core has not changed since. The read timing's run of 1000 samples is in the README.
+The power row is met with 0.8 uW to spare, and the plan's 235 uW is not reached; the table below
+and the failure notes give the reasons.
 
 .. list-table:: Power by supply group at tt, both ports active at 50 MHz on random data
    :header-rows: 1
-   :widths: 22 11 37 10 10 10
+   :widths: 20 9 35 9 8 9 10
 
    * - Group (supply)
      - Switched per cycle (fF)
@@ -324,122 +364,129 @@ The power row is out of reach by sizing, and its three attempts are in the failu
      - C V\ :sup:`2` f (uW)
      - Budget (uW)
      - Measured (uW), ebd607b
+     - Measured (uW), 966167d
    * - Control and register clock (``vctrl``)
-     - 350
-     - ``rclk`` with the 26 flop clocks (114 fF), ``lat_en`` (72 fF), ``pre_b`` (62 fF), the
-       enables and the delay chain, each once a cycle
-     - 56.7
+     - 370
+     - ``rclk`` and ``rclk_b`` with the 26 latches (53 and 57 fF), ``lat_en`` (71 fF), ``pre_b`` (48 fF), the enables and the delay chain once a cycle, and the read stop, latch pulse and replica word line once a read
+     - 59.9
      - 50
      - 60.2
+     - 61.6
    * - Precharge and sense (``vrs``)
-     - 299
-     - ``rbl`` (28.4 fF) and ``sout`` in the half of the columns that read a 1, and the latch
-       node where ``rd`` rises
-     - 48.5
+     - 255
+     - ``rbl`` (23.0 fF) and ``sout`` in the half of the columns that read a 1, and the latch node where ``rd`` rises
+     - 41.2
      - 40
      - 58.3
+     - 55.8 (with the replica)
+   * - Replica bitline (on ``vrs``)
+     - 32
+     - ``rblr`` and ``rdone`` once a read
+     - 5.1
+     - 5
+     -
+     -
    * - Write drivers (``vwd``)
-     - 227
-     - ``wbl`` (19.2 fF) or ``wblb`` (21.9 fF) and one inner node in the half of the columns
-       whose data changes
+     - 226
+     - ``wbl`` (19.2 fF) or ``wblb`` (21.9 fF) and one inner node in the half of the columns whose data changes
      - 36.7
      - 46
      - 48.6
+     - 44.9
    * - Decoders and word lines (``vdec``)
-     - 283
-     - one write and one read word line a cycle (57 and 50 fF), one enabled predecoded line
-       a port, the other predecoded lines when their address bits move, the address inverters
-     - 45.9
+     - 241
+     - one write and one read word line a cycle (57 and 42 fF), one enabled predecoded line a port, the other predecoded lines when their address bits move, the address inverters
+     - 39.0
      - 44
      - 47.0
+     - 40.7
    * - Input registers (``vreg``)
-     - 204
-     - the 26 local clock inverters once a cycle, and the slave and output of the 24 data and
-       address flops whose input changes
-     - 33.1
+     - 103
+     - the 24 data and address latches whose input changes (their outputs and wires); the 26 flops' local clock inverters are gone
+     - 16.6
      - 29
      - 39.4
+     - 17.7
    * - Output latches (``vlat``)
      - 132
-     - the 16 local enable inverters once a read, and ``rd`` (12.7 fF with its load) where the
-       word read changes
+     - the 16 local enable inverters once a read, and ``rd`` (12.7 fF with its load) where the word read changes
      - 21.3
      - 14
      - 23.0
+     - 22.0
    * - Cells (``vcell``)
-     - 33
+     - 31
      - one node of each of the 8 cells that a write flips
-     - 5.3
+     - 5.0
      - 7
      - 5.9
-   * - Replica bitline
-     -
-     - not in this design
-     -
-     - 5
-     -
+     - 6.7
    * - Total
-     - 1528
+     - 1388
      -
-     - 247.6
+     - 224.9
      - 235
      - 282.5
+     - 249.2
    * - Input pins (apart)
-     - 37
-     - ``clk`` once a cycle, the data and address pins that change, and the flops' master nodes
-       behind them
-     - 5.9
+     - 33
+     - ``clk`` once a cycle, and the data and address pins that change with the latch nodes behind them
+     - 5.3
      -
      - 5.4
+     - 8.7
 
 Each group is fed from its own supply in the power bench. Inputs change once a cycle at
 mid-cycle on random data and addresses, every address is written and read, and the charge into
-the input pins comes from the driving logic's supply, so it is printed apart. The budget
-column is the second power budget of the architecture (rf16x16: architecture, section Budgets),
-which adds a group for the replica bitline. The measured column is the power run of commit
-ebd607b (``make signoff``), and a run at tt on commit 7e9b54c (``signoff sim
-signoff/regfile.toml power --corner tt``) gave the same figures.
+the input pins comes from the driving logic's supply, so it is printed apart. The budget column
+is the second power budget of the plan, which adds a group for the replica bitline. The
+replica is fed from the sense supply, so its power is measured with that group. The first
+measured column is the landed design before the replica and the input latches (``make signoff``
+on commit ebd607b), the second the present design (``make signoff`` on commit 966167d, the run
+of the figures above). The steps between them, each with its power run, are in
+doc/failures.rst.
 
 The switched capacitance of a group is the sum, over the nets that its supply charges, of each
 net's capacitance times the number of times that net charges from 0 to vdd in a cycle. For
-example, the register clock charges once a cycle, each of the 16 read word lines once in 16
-reads, ``rbl`` in the half of the columns that read a 1, and ``wbl`` or ``wblb`` in the half of
-the columns whose data changes. A net behind a pass gate is charged by the supply of the net
-that drives it, so the latch node counts with the sense and the flops' master nodes with the
-pins. The activity of every net is listed in ``benches/budget/activity.toml``.
+example, both register clock phases charge once a cycle, each of the 16 read word lines once in
+16 reads, ``rbl`` in the half of the columns that read a 1, and ``wbl`` or ``wblb`` in the half
+of the columns whose data changes. A net behind a pass gate is charged by the supply of the net
+that drives it, so the output latch node counts with the sense and the input latches' storage
+nodes with the pins. The activity of every net is listed in ``benches/budget/activity.toml``.
 
 We measure every net's capacitance rather than sum it by hand. ``scripts/power_budget.py``
-flattens the power bench's circuit, with the extracted column and the estimated wires of
-``spice/rf_loads.spice``, and ramps each net of the macro from 0 to vdd and back in one ngspice
-deck at tt. Every device on the net keeps its kit model, with its other terminals held where
-it is off, so the charge holds the gate, junction and overlap capacitance as well as the
+flattens the power bench's circuit, with the extracted column and replica and the estimated
+wires of ``spice/rf_loads.spice``, and ramps each net of the macro from 0 to vdd and back in one
+ngspice deck at tt. Every device on the net keeps its kit model, with its other terminals held
+where it is off, so the charge holds the gate, junction and overlap capacitance as well as the
 wiring. The capacitances and C V\ :sup:`2` f in the table are from ``python3
-scripts/power_budget.py`` on the circuit of commit 7e9b54c, which is that of ebd607b. As a check, ``rbl`` comes out at 28.4 fF, against
-28.08 fF from the model bench of the ebd607b sign-off.
+scripts/power_budget.py`` on the circuit of commit 966167d. As a check, ``rbl`` comes out at
+23.0 fF, against 22.2 fF from the model bench at tt.
 
-C V\ :sup:`2` f accounts for 247.6 of the 282.5 uW. The other 35 uW is crowbar and
-short-circuit current, and it is large in three groups: the write drivers (11.9 uW, a quarter
-of the group), precharge and sense (9.8 uW) and the input registers (6.3 uW). Part of the
-first two comes from the bench's own data, because its 16 seeded cycles change 55.4% of the
-write-data bits and read 53.5% ones against the half assumed here. Scaled by those rates,
-C V\ :sup:`2` f grows by about 4 uW in the write drivers and 3 uW in the sense group. The other
-groups are within 4 uW of C V\ :sup:`2` f. The pins' figure holds the input drivers' own output
-capacitance, which the bench cancels with twin drivers, so it reads above the measured one.
+C V\ :sup:`2` f accounts for 224.9 of the 249.2 uW. The rest is crowbar and short-circuit
+current, mostly in the write drivers (8.2 uW) and in the sense group with the replica (9.5 uW),
+where ``rbl`` and the slow edge of the precharge pass through the skewed inverter's trip. The
+bench's own data change 55.4% of the write-data bits and read 53.5% ones, against the half
+assumed here, which accounts for about 4 of those uW.
 
-The table also shows where the second budget must come from. C V\ :sup:`2` f alone is over
-budget in every group but the write drivers and the cells, so removing crowbar current cannot
-reach 235 uW. The savings must come from lighter loads and fewer charges, such as a read
-bitline that swings only to the sense trip, latches in place of the input flops, and shared
-enable phases in place of the 16 local latch inverters (52 fF a read).
+The input latches took the input registers from 39.4 to 17.7 uW, because the 26 local clock
+inverters are gone and each latch puts two gates on each clock phase. The two phases and their
+wires cost about 18 uW in the control group, which is why the control group did not fall. The
+plan also counted on a read bitline that swings only to the sense trip. With an inverter sense
+that saving is not there: ``rbl`` falls about 6 mV/ps at tt, and seven gates lie between the
+replica's trip and the end of the read word line, so ``rbl`` reaches 0 V as before. C V\ :sup:`2` f
+alone is now 224.9 uW, so the 235 uW of the second budget would need about 10 uW more from the
+loads. The largest left are the two clock phases (110 fF), ``lat_en`` (71 fF) and ``pre_b``
+(48 fF).
 
 After a change of the circuit, run ``make netlist layout`` and ``signoff extract
-signoff/column.toml rf_column``, then ``python3 scripts/power_budget.py`` with ``PDK_ROOT`` set.
-It measures every net again and prints the table with a line for each entry of the activity
-list, and ``--measured`` adds the figures of a power run from its ``run.log``. It stops on any
-net of the macro that the activity list does not cover and on any entry that no longer matches
-a net, so the list must follow the circuit.
+signoff/column.toml rf_column`` (and ``rf_replica``), then ``python3 scripts/power_budget.py``
+with ``PDK_ROOT`` set. It measures every net again and prints the table with a line for each
+entry of the activity list, and ``--measured`` adds the figures of a power run from its
+``run.log``. It stops on any net of the macro that the activity list does not cover and on any
+entry that no longer matches a net, so the list must follow the circuit.
 
-Of the 0.76 uA standby current at ff_hot the cells draw 0.43 uA and the periphery 0.33 uA.
+Of the 0.74 uA standby current at ff_hot the cells draw 0.43 uA and the periphery 0.31 uA.
 
 Curves
 ------
@@ -526,17 +573,20 @@ Model
 -----
 
 ``model/rf16x16_model.sv`` has the macro's ports. It stores 16 words, writes at the rising edge
-when ``we`` is high, and drives each bit of ``rd`` at the modelled time when ``re`` is high. The
-access time of a bit that reads 1 is
+when ``we`` is high, and drives ``rd`` at the modelled time when ``re`` is high. A read takes the
+replica's path, for a 0 and a 1 alike:
 
-   t_clk_wlen + t_wlen_rwl + c_rbl * dv_trip / (i_stack - i_keeper) + t_sense + t_latch
+   t_clk_wlen + t_wlen_rwlr + c_rbl * dv_trip / (i_stack - i_keeper) + t_sense + t_rdone_laten
+   + t_laten_rd
 
-and never earlier than the latch-enable path, t_clk_laten + t_laten_rd, which is also the time
-of a bit that reads 0. A read and a write to one address in one cycle prints an error and gives
-X on the word, and an input change inside the 0.3 ns setup or 0.6 ns hold is counted and
-reported.
+The replica is drawn to the column's bitline, stack and sense, so the column's figures stand for
+its bitline term. A column reading 1 trips its sense at t_clk_wlen + t_wlen_rwl + the same
+bitline term + t_sense. If that came after the latch opens, the model gives X on the bit and
+prints an error at start-up, since the macro would then read a 1 late. A read and a write to one
+address in one cycle prints an error and gives X on the word, and an input change inside the
+0.3 ns setup or 0.6 ns hold is counted and reported.
 
-.. list-table:: Model parameters and error at each corner (model bench, same run)
+.. list-table:: Model parameters and error at each corner (model bench of the run named at the top)
    :header-rows: 1
    :widths: 26 12 12 12 12 12
 
@@ -547,98 +597,99 @@ reported.
      - sf_cold
      - fs_hot
    * - ``T_CLK_WLEN_NS``
-     - 1.162
-     - 1.986
-     - 0.879
-     - 1.778
-     - 1.504
+     - 1.106
+     - 1.960
+     - 0.784
+     - 1.711
+     - 1.386
    * - ``T_WLEN_RWL_NS``
-     - 0.351
-     - 0.553
-     - 0.285
-     - 0.513
-     - 0.453
+     - 0.380
+     - 0.600
+     - 0.301
+     - 0.578
+     - 0.470
+   * - ``T_WLEN_RWLR_NS``
+     - 0.292
+     - 0.485
+     - 0.217
+     - 0.438
+     - 0.366
    * - ``C_RBL_FF``
-     - 28.08
-     - 28.08
-     - 27.8
-     - 25.73
-     - 29.96
+     - 23.05
+     - 22.69
+     - 23.15
+     - 21.13
+     - 24.38
    * - ``DV_TRIP_MV``
      - 965
-     - 873
+     - 874
      - 1008
      - 997
      - 701
    * - ``I_STACK_UA``
-     - 292.7
-     - 207.8
-     - 346.2
-     - 272.7
-     - 163.7
+     - 183.1
+     - 127.3
+     - 221.3
+     - 175.7
+     - 99.8
    * - ``I_KEEPER_UA``
-     - 7.41
+     - 7.42
      - 4.16
-     - 9.55
+     - 9.54
      - 3.95
-     - 5.04
+     - 5.03
    * - ``T_SENSE_NS``
-     - 0.101
-     - 0.162
-     - 0.076
-     - 0.139
-     - 0.148
-   * - ``T_LATCH_NS``
-     - 0.274
-     - 0.507
-     - 0.185
-     - 0.432
-     - 0.339
-   * - ``T_CLK_LATEN_NS``
-     - 1.536
-     - 2.615
-     - 1.15
-     - 2.416
-     - 1.935
+     - 0.116
+     - 0.184
+     - 0.085
+     - 0.149
+     - 0.174
+   * - ``T_RDONE_LATEN_NS``
+     - 0.418
+     - 0.740
+     - 0.313
+     - 0.704
+     - 0.480
    * - ``T_LATEN_RD_NS``
-     - 0.402
-     - 0.738
-     - 0.274
-     - 0.582
-     - 0.548
+     - 0.370
+     - 0.687
+     - 0.262
+     - 0.580
+     - 0.474
    * - Model access (ns)
-     - 1.984
-     - 3.353
-     - 1.509
-     - 2.998
-     - 2.575
+     - 2.429
+     - 4.217
+     - 1.771
+     - 3.704
+     - 3.060
    * - Transistor access (ns)
-     - 2.094
-     - 3.542
-     - 1.577
-     - 3.186
-     - 2.698
+     - 2.567
+     - 4.452
+     - 1.896
+     - 3.933
+     - 3.252
    * - Error (%)
+     - 5.4
      - 5.3
-     - 5.3
-     - 4.3
+     - 6.6
+     - 5.8
      - 5.9
-     - 4.6
 
 The transistor access is the bench's own run of the access bench's circuit and reads, which no
-parameter is taken from. The model is 4 to 6% fast at every corner, mostly in the bitline
-term, which starts the full stack current at the word line's half-supply point while the word
-line still rises for another 0.2 to 0.3 ns. At ss_cold and sf_cold the latch-enable path sets
-the time of a 1 as well.
+parameter is taken from. The ctrl bench drives ``rdone`` from a kit buffer to time
+t_rdone_laten, and the latch bench drives ``lat_en`` with a ramp of the ctrl bench's edge. The
+model is 5 to 7% fast at every corner, mostly in the bitline term: it starts the full stack
+current at the word line's half-supply point, and so takes 0.11 to 0.18 ns where the replica's
+bitline in the read path takes 0.16 to 0.33 ns from its word line to the trip.
 
 An integrator compiles ``model/rf16x16_model.sv`` with the design (Icarus needs ``-g2012``)
 and sets the parameters of the corner of interest, or keeps the typical defaults. For the slow
 corner, for example::
 
    rf16x16_model #(
-     .T_CLK_WLEN_NS(1.986), .T_WLEN_RWL_NS(0.553), .C_RBL_FF(28.08), .DV_TRIP_MV(873.5),
-     .I_STACK_UA(207.8), .I_KEEPER_UA(4.16), .T_SENSE_NS(0.162), .T_LATCH_NS(0.507),
-     .T_CLK_LATEN_NS(2.615), .T_LATEN_RD_NS(0.738)
+     .T_CLK_WLEN_NS(1.960), .T_WLEN_RWL_NS(0.600), .T_WLEN_RWLR_NS(0.485), .C_RBL_FF(22.69),
+     .DV_TRIP_MV(873.5), .I_STACK_UA(127.3), .I_KEEPER_UA(4.16), .T_SENSE_NS(0.184),
+     .T_RDONE_LATEN_NS(0.740), .T_LATEN_RD_NS(0.687)
    ) u_regfile (.clk, .we, .wa, .wd, .re, .ra, .rd);
 
 The counters ``conflicts`` and ``window_violations`` inside the instance can be checked at the

@@ -205,3 +205,73 @@ findings below are figures that read better than the circuit is and measurement 
        bitline, which would track the discharge across corners, is still later work.
      - Own row ``access_errors`` at every corner counts a 1 after 1 read whose ``rd`` falls
        below half supply (``access.rd_low11``).
+
+The landed specification was then reviewed once more, with probed power and access runs, one-cell
+write decks and the March C- engine against fault classes outside the injected ones. Its
+findings RV7 to RV12 changed the read timing, the input capture and the power budget, and added
+a weak-write test mode to the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 26 26
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - RV7
+     - major
+     - Power, the one binding row unmet (282.5 uW against 250 uW). The loads were larger than
+       they needed to be: the sizing loop had widened the read stack to 1.05 um for 57 ps,
+       ``rwl`` stayed high for 9.3 ns of every read, and 42 local clock inverters switched
+       every cycle.
+     - The read is timed by a replica bitline (``rf_replica``) whose sense output stops the read
+       word line, pulses the output latch and restarts the precharge. The 26 input flops became
+       latches (``rf_dlat``) on two shared clock phases. The read stack went to 0.63 um, the
+       precharge pair to 0.5 um, and the periphery was resized to the budget. The read stack's
+       upper bound in the group table now comes from the power budget.
+     - Row ``power`` at tt and the per-group budget table in the datasheet, every other row at
+       every corner, and the sizing loop run again (``make sizing``). The steps and their
+       figures are in doc/failures.rst.
+   * - RV8
+     - major
+     - ``lat_en`` was the read enable plus a fixed delay, so the latch opened before ``sout``
+       settled, and with a 0.63 um read stack ``rd`` dipped to 0.55 V at tt, 125 C while
+       ``access_errors`` passed, as it was judged at each corner's own temperature only.
+     - The latch opens once, for a pulse started by the replica's sense output, which trips
+       after the main column's sense. ``access_errors`` also counts a dip of the latch's storage
+       node and a read whose ``rd`` crosses half supply more than once.
+     - Own row ``access_errors`` at -40, 27 and 125 C at every corner. The read-timing bench
+       (``benches/timing.sp``) prints how far the main ``rbl`` is below its sense trip when the
+       latch opens, with 30 fixed-seed mismatch samples at ss_cold, sf_cold and fs_hot (rows
+       ``read_margin_mean``, ``read_margin_sigma``, ``read_timing_errors`` and the goal on mean
+       less 4 sigma), and ``make mc`` runs 1000 samples at ss_cold.
+   * - RV9
+     - minor
+     - ``precharge_gap`` was taken at half supply on both edges, while the precharge devices
+       start to conduct at ``pre_b`` near 0.9 vdd.
+     - The gap runs from ``rwl`` falling through 0.1 vdd to ``pre_b`` falling through 0.9 vdd,
+       in each of the four reads.
+     - Own row ``precharge_gap`` at -40, 27 and 125 C at every corner.
+   * - RV10
+     - minor
+     - The engine compared the read word with ``!=``, so an unknown read never raised ``fail``
+       in simulation.
+     - The compare is ``!==``, which synthesis treats as ``!=``.
+     - Logic bench (row ``logic_bench``): a run in which word 15 is made unknown before the
+       final c(r0) must end with ``fail`` and ``fail_addr`` 15. It fails with ``!=``.
+   * - RV11
+     - minor
+     - The neighbouring column's ``wbl`` runs 1.0 um from ``rbl`` over 45.5 um, outside the
+       single-column extraction (about 2.2 fF, a kick of about 130 mV on ``rbl``).
+     - None yet. The write data latches open only in the low phase, so the write bitlines
+       switch only while ``rbl`` is precharged. Seeing the coupling needs the whole macro drawn.
+     - Later work: ``rbl_margin`` on the extracted array once the whole macro is drawn.
+   * - RV12
+     - major for the test mode
+     - March C- at 1.6 V and room temperature passes a cell whose write path holds a resistance
+       that stops the write only when hot.
+     - None yet. A weak-write pass with the write word line 150 to 200 mV below vdd is planned
+       as a second pass of the engine.
+     - Later work: the weak-write mode with its screen bench and rows.

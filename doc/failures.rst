@@ -202,3 +202,97 @@ up to 10 ns after the rising edge, which is the falling edge itself. The three i
 taken at the rising edge like the macro's own, reset is released by a rising-edge register, and
 the engine reads them half a cycle later. The worst setup slack became 0.91 ns at the slow
 corner (``make flow``).
+
+Replica latch pulse too short to open the latch
+-----------------------------------------------
+In the first cut of the replica-timed read, ``lat_en`` was the AND of the read stop and that
+stop delayed by three minimum inverters. At tt the pulse ended 0.2 ns after it began, while the
+3 um driver was still charging the 16 latch enables, so ``lat_en`` peaked at 0.65 V and the
+first read never reached ``rd``. The middle inverter of the chain is now 1 um long and the last
+one 0.5 um, which gives a pulse of about 0.9 ns at tt, and ``lat_en`` reaches the rail at every
+corner.
+
+Decode guard with transparent input latches
+-------------------------------------------
+With the input latches open while clk is low, the access bench's addresses, which moved at
+mid-cycle, reached the decoders about 1.2 ns after clk fell, long before the next edge. The
+guard's measures, which looked for the predecoded lines after the edge, found nothing. The race
+that matters now starts at the pin: the bench moves each address at the setup limit, 0.35 ns
+before its edge at the source, and the guard divides the address-to-``wl_en_r`` delay by the
+address-to-decode delay. It reads 2.3 to 2.8 against 1.25.
+
+Precharge release thin at ff, -40 C
+-----------------------------------
+The ``pre_b`` driver was first scaled with the 0.5 um precharge pair from 6/1.5 um to 2.5/0.65
+um. The precharge lead at ff_hot, -40 C fell to 0.04 ns, because ``pre_b`` rises through the
+driver's pull-up into 17 pairs and a row wire. The pull-up went back to 3.5 um (about 0.2 uW),
+which gives 0.10 ns there. Only the pull-down, which restarts the precharge off the critical
+path, stays small.
+
+Sense trip from a slow ramp
+---------------------------
+The first read-timing bench took the sense trip from a 36 mV/ns ramp on a spare sense stage
+during the transient, to spare a DC sweep of the whole read path. At ss_cold it gave 0.835 V
+against 0.727 V from the DC sweep: near its trip the skewed inverter's pull-down carries a few
+uA, so its output lags the input by about 3 ns on such a ramp. The bench now sweeps the spare
+stage at DC from 0.4 to 1.2 V in 10 mV steps, which costs about 12 s a sample.
+
+Weak latch-enable pull-up ends the read
+---------------------------------------
+Trials of the planted latch-enable fault showed that with the ``lat_en`` pull-up at 0.42 or
+0.84 um the pulse, which the read stop times on its own, ends before ``lat_en`` reaches half
+supply at ss_cold, so ``rd`` never changes and the access bench measures nothing. At 1.26 um
+the access time at ss_cold, -40 C is 4.89 ns. The product keeps 3 um, and the planted fault uses
+1 um (5.12 ns, caught by ``read_access``). The model bench had measured the ``lat_en`` edge from
+10 to 90%, which a weak driver never reaches, and now measures it from 10 to 50%.
+
+Power on the new read path
+--------------------------
+The review of the landed design put the power row within reach with a replica-timed read, a
+lighter input capture and smaller read-path sizes. Each step was run with the power bench at tt
+(``signoff sim signoff/regfile.toml power --corner tt``) on a copy of the tree, and then on the
+project at commit d44f152:
+
+1. Replica bitline and read stop, latches on shared ``rclk`` and ``rclk_b`` phases in place of
+   the 26 flops, old sizes: 274.0 uW. The input registers fell from 39.4 to 18.6 uW, but the
+   control group rose from 60.2 to 68.9 uW (two clock phases, the read stop and pulse, the
+   replica word line) and the sense group from 58.3 to 64.5 uW (the replica's own discharge).
+2. With the read stack at 0.63 um, the precharge pair at 0.5 um, the ``pre_b`` driver at
+   3.5/0.9 um and the word-line driver pull-up at 2.5 um: 257.2 uW.
+3. With the replica word-line copy at a third of the predecoder's size, the latches' clock
+   pfets at L = 0.15 um (on in standby, so no leakage), and the address inputs of the
+   predecoders and word-line gates, which settle in the low phase, at half size: 248.7 uW.
+4. With the enable inputs of the predecoders and the ``pa`` pull-up of the word-line gate at
+   0.84 um and the ``pre_b`` pull-down at 0.65 um: 247.7 uW (commit d44f152).
+
+The plan's 235 uW was not reached. Its largest expected saving, about 11 uW from an ``rbl`` that
+swings only to the sense trip, does not exist with an inverter sense: at tt the 0.63 um stack
+pulls ``rbl`` down at about 6 mV/ps, and seven gates lie between the replica's trip and the end
+of the read word line (read stop, ``wl_en_r``, predecoder, word-line driver), so ``rbl`` is at
+0 V before the word line closes, as it was before. A bench of the drawn column with separate
+supplies (``benches/access.sp`` with ``vrs`` and ``vlat`` apart, at tt) gave 69 fC from the
+sense supply per 1 read, of which 45 fC is ``rbl``'s full swing and the rest ``sout`` with the
+long keeper's gate. A longer sense pull-down (L = 0.3 um) moved it by less than 2%, and the
+16 local latch-enable inverters cost 5.4 fC each a read, about what a shared ``lat_en_b`` wire
+across the row would cost, so neither was kept.
+
+Replica layout: untied substrate, a label on a via, a light bitline
+-------------------------------------------------------------------
+The first LVS of ``rf_repcell`` failed with an untied substrate under both nfets: the vss
+metal1 strip began at the via pad on the vss track and missed the substrate tap's contact, so
+the strip now starts 0.15 um further left and covers it. Magic then moved the vdd port label
+from metal2 to via1, because the label sat at half the cell height where the gate-tie via is,
+and a label on a via is no pin; the track labels moved up to the old p-row height. Last, the
+replica's bitline extracted at 11.64 fF against the column's 12.38 fF. The difference was the
+crossing of the cell's metal1 write word line, which the bare read stack did not have. The
+replica cell now draws the same strip, tied to vss as an unselected word line is, and its
+bitline extracts at 12.40 fF.
+
+Input window rule written for flops
+-----------------------------------
+The input-window bench passed a register when q ended right with its clk to q at most 10% over
+nominal, taken from the integral of q after the edge. With the latches, an early input moves q
+before the edge, the integral clamps at its start and the nominal clk to q comes out near zero
+or negative, so the rule meant nothing. A setup case now passes when q ends right and its d to
+q, from the data's own change at the pin, is at most 1.1 times that at the largest offset. A
+hold case passes when q ends right and never crosses half supply after the edge.

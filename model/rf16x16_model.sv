@@ -11,21 +11,21 @@ module rf16x16_model #(
   // read path, clk to wl_en_r (controller)
   parameter real T_CLK_WLEN_NS   = 1.106,
   // wl_en_r to the far-end read word line (predecoder, row gate and word-line driver, row load)
-  parameter real T_WLEN_RWL_NS   = 0.376,
+  parameter real T_WLEN_RWL_NS   = 0.380,
   // wl_en_r to the replica word line (the controller's copy of that path)
-  parameter real T_WLEN_RWLR_NS  = 0.279,
+  parameter real T_WLEN_RWLR_NS  = 0.292,
   // read bitline, the column's and the replica's: capacitance, swing to the sense trip, stack
   // current less keeper current
-  parameter real C_RBL_FF        = 22.18,
+  parameter real C_RBL_FF        = 23.05,
   parameter real DV_TRIP_MV      = 965.5,
-  parameter real I_STACK_UA      = 160.6,
-  parameter real I_KEEPER_UA     = 7.41,
+  parameter real I_STACK_UA      = 183.1,
+  parameter real I_KEEPER_UA     = 7.42,
   // sense inverter, rbl at its trip to its output at half supply, at the in-circuit rbl slope
-  parameter real T_SENSE_NS      = 0.123,
+  parameter real T_SENSE_NS      = 0.116,
   // replica sense output to lat_en (read stop, latch pulse gate and lat_en driver)
   parameter real T_RDONE_LATEN_NS = 0.418,
   // output latch, lat_en to rd with the data waiting at its input
-  parameter real T_LATEN_RD_NS   = 0.383,
+  parameter real T_LATEN_RD_NS   = 0.370,
   // published input window around the rising clk edge
   parameter real T_SETUP_NS      = 0.3,
   parameter real T_HOLD_NS       = 0.6
