@@ -172,17 +172,17 @@ One cycle, not to scale::
      - 0.3
      -
      - ns
-     - @SETUP@ ns needed
+     - 0.08 ns needed
    * - Input hold after the rising clk edge
      - 0.6
      -
      - ns
-     - @HOLD@ ns needed
+     - 0.27 ns needed
    * - Read access, rising clk to rd
      -
      - 5
      - ns
-     - @ACCESS@ ns
+     - 4.45 ns
 
 A rising input needs about 0.15 ns more hold than a falling one, because the latch's pass-gate
 pfet is turned off by ``rclk`` one inverter after the nfet by ``rclk_b``. A register on the same
@@ -203,8 +203,9 @@ unknown until the first read. The cells and latches power up in an unknown state
 
 .. figure:: read_cycle.png
 
-   Read cycles at typical on the extracted column (``make plots``, the access bench at tt). The
-   read of row 12 is a 1 after a 1, and ``rd`` stays high through it.
+   Read cycles at typical on the extracted column and replica (``scripts/plot_read_cycle.py`` on
+   the access bench at tt, commit 87141f3). ``rdone`` ends the read word line and starts the
+   ``lat_en`` pulse, the read of row 12 is a 1 after a 1, and ``rd`` stays high through it.
 
 Electrical characteristics
 --------------------------
@@ -493,14 +494,15 @@ Curves
 
 .. figure:: access_vs_supply.png
 
-   Read access against supply at -40, 27 and 125 C, typical process, extracted column
-   (``make plots``, commit ebd607b). At 1.6 V it is 2.99 ns at -40 C and 2.67 ns at 125 C, and
-   at 1.95 V 1.72 and 1.87 ns.
+   Read access against supply at -40, 27 and 125 C, typical process, extracted column and
+   replica (the access-curve step of ``make plots``, commit 87141f3). At 1.6 V it is 3.68 ns at
+   -40 C and 3.20 ns at 125 C, and at 1.95 V 2.09 and 2.23 ns.
 
 .. figure:: butterfly.png
 
    Hold butterfly at 1.6 V with no mismatch at tt, sf_cold and fs_hot, with the largest square
-   of the smaller lobe (``make plots``, commit ebd607b).
+   of the smaller lobe (``make plots``, commit ebd607b). The cell's storage core has not changed
+   since, so the curve was not run again.
 
 .. figure:: write_margin.png
 
@@ -509,7 +511,9 @@ Curves
 
 .. figure:: power.png
 
-   Power at tt with both ports active at 50 MHz on random data, by block group (the power run of commit ebd607b, plotted by ``scripts/plot_datasheet.py``).
+   Power at tt with both ports active at 50 MHz on random data, by block group (the power run
+   of ``make signoff`` on commit 966167d, plotted by ``scripts/plot_datasheet.py``). The replica
+   is in the precharge and sense group.
 
 Test mode
 ---------
@@ -703,37 +707,48 @@ Layout
 
    The drawn column: write driver at the left, cells 0 to 15, then sense and latch.
 
+.. figure:: replica_layout.png
+
+   The drawn replica bitline: read stacks 0 to 15 (stack 0 on the replica word line), then the
+   column's sense block.
+
 The critical column is drawn by Magic Tcl scripts in ``layout/``, one a leaf block and one that
 stacks the write driver, sixteen cells at a 2.915 um pitch, the sense block and the latch. Its
-bounding rectangle is 6.40 x 65.07 um (416.45 um2, from gdstk). DRC, LVS and extraction pass in
-``signoff run signoff/column.toml``, where a read through the column alone takes 0.52, 0.88 and
-0.39 ns from the read word line to ``rd`` at tt, ss_cold and ff_hot. The table compares the
-drawn column with its schematic, the same netlist with no wiring
-(``signoff sim signoff/regfile.toml access --schematic`` on commit 94abd44, whose circuits the
-run above keeps).
+bounding rectangle is 6.40 x 63.95 um (409.28 um2, from gdstk). The replica bitline is drawn
+the same way beside it: sixteen replica cells at the same pitch, each the cell's read stack
+with its storage gate tied to vdd and the cell's metal1 write word line drawn and tied to vss,
+so that its bitline wire extracts at 12.40 fF against the column's 12.38 fF, and the column's
+own sense block above them. Its rectangle is 6.40 x 51.12 um (327.17 um2). DRC, LVS and
+extraction of both pass in ``signoff run signoff/column.toml``, where a read through the column
+alone takes 0.57, 0.96 and 0.42 ns from the read word line to ``rd`` at tt, ss_cold and
+ff_hot, and the replica alone 0.28, 0.43 and 0.21 ns from its word line to ``rdone``. The table
+compares the drawn column and replica with their schematics, the same netlists with no wiring
+(``signoff sim signoff/regfile.toml access --schematic`` on commit 2f470f2), against the
+extracted runs of ``make signoff`` on commit 966167d, whose circuits are the same. The wiring
+adds 10 to 15%.
 
-.. list-table:: Read access, schematic and extracted column (ns)
+.. list-table:: Read access, schematic and extracted column and replica (ns)
    :header-rows: 1
    :widths: 30 20 20
 
    * - Corner, -40 C / 125 C
-     - Schematic column
-     - Extracted column
+     - Schematic
+     - Extracted
    * - tt
-     - 1.87 / 1.93
-     - 2.05 / 2.12
+     - 2.27 / 2.29
+     - 2.56 / 2.54
    * - ss_cold
-     - 3.23 / 3.00
-     - 3.54 / 3.28
+     - 3.98 / 3.54
+     - 4.45 / 3.96
    * - ff_hot
-     - 1.31 / 1.43
-     - 1.46 / 1.58
+     - 1.55 / 1.66
+     - 1.70 / 1.90
    * - sf_cold
-     - 2.90 / 2.46
-     - 3.19 / 2.70
+     - 3.53 / 2.88
+     - 3.93 / 3.23
    * - fs_hot
-     - 2.56 / 2.46
-     - 2.81 / 2.70
+     - 3.09 / 2.90
+     - 3.47 / 3.25
 
 The other fifteen columns, the decoders, the control and the
-registers are not drawn yet, so the macro's area is not given.
+input latches are not drawn yet, so the macro's area is not given.
