@@ -686,7 +686,7 @@ C {devices/lab_pin.sym} 1880 920 0 0 {name=l169 lab=rdone}
 C {devices/lab_pin.sym} 1920 890 0 0 {name=l170 lab=stop_n}
 C {devices/lab_pin.sym} 1920 950 0 0 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 1920 920 0 1 {name=l172 lab=vss}
-T {the replica's edge: stop_n carries four gates and the lat_en gate} 1960 910 0 0 0.25 0.25 {}
+T {the replica's edge: stop_n drives the read enable gate and the stop latch} 1960 910 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 920 0 0 {name=M44
 L=0.15
 W=0.42

@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 380 200 0 0 {name=l21 lab=rclk_b}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l22 lab=fp}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l23 lab=x}
 C {devices/lab_pin.sym} 420 200 0 1 {name=l24 lab=vdd}
-T {in series with M5, and M5 or M6 is off in standby} 460 190 0 0 0.25 0.25 {}
+T {off in standby (rclk_b high), so L=0.15 costs no leakage either} 460 190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 320 0 0 {name=M7
 L=0.15
 W=0.42
