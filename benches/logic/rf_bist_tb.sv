@@ -307,6 +307,16 @@ module rf_bist_tb;
                                           name, op_index, MarchOps));
   endtask
 
+  // Inverts word 15 in the model, or makes it unknown, once the engine is four operations from
+  // the end of a run, so only the final c(r0) reads it
+  task automatic corrupt_word15_late(input logic unknown);
+    @(negedge clk);
+    for (int edge_count = 0; edge_count < EdgeLimit && op_index < MarchOps - 4; edge_count++)
+      @(negedge clk);
+    #1;
+    u_macro.u_model.mem[15] = unknown ? 'x : ~u_macro.u_model.mem[15];
+  endtask
+
   task automatic enter_test_mode();
     test_mode = 1'b1;
     next_cycle();
@@ -414,16 +424,10 @@ module rf_bist_tb;
     march_check_data = 1'b0;
     mismatched_words = '0;
     u_macro.inject(single_fault(FaultStuckAt0, 11, 14));
+    // word 15 corrupted just before the final read, which must leave fail_addr alone
     fork
       run_march(1'b0, 1'b0, done_edge, fail_edge, fail_op);
-      begin
-        // word 15 corrupted just before the final read, which must leave fail_addr alone
-        @(negedge clk);
-        for (int edge_count = 0; edge_count < EdgeLimit && op_index < MarchOps - 4; edge_count++)
-          @(negedge clk);
-        #1;
-        u_macro.u_model.mem[15] = ~u_macro.u_model.mem[15];
-      end
+      corrupt_word15_late(1'b0);
     join
     check(done_edge == RunEdges, $sformatf("stuck-at run: done at falling edge %0d", done_edge));
     check(fail === 1'b1 && fail_addr === 4'd11,
@@ -442,13 +446,7 @@ module rf_bist_tb;
     // A read that returns an unknown word: word 15 made unknown before the final c(r0)
     fork
       run_march(1'b0, 1'b0, done_edge, fail_edge, fail_op);
-      begin
-        @(negedge clk);
-        for (int edge_count = 0; edge_count < EdgeLimit && op_index < MarchOps - 4; edge_count++)
-          @(negedge clk);
-        #1;
-        u_macro.u_model.mem[15] = 'x;
-      end
+      corrupt_word15_late(1'b1);
     join
     check(done_edge == RunEdges, $sformatf("unknown-read run: done at falling edge %0d", done_edge));
     check(fail === 1'b1 && fail_addr === 4'd15,
