@@ -29,14 +29,15 @@ work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the wh
      - critical
      - Kit flops and ``wl_en`` into 32 gates put the power at 239 to 289 uW against 250 uW.
      - Own ``rf_dff`` with clocked minimum feedback (35 fJ per cycle when toggling), port enable
-       into one predecoder, precharge restarted after ``rwl`` falls.
+       into one predecoder, precharge restarted after ``rwl`` falls. The flops later gave way to
+       the latches of RV7.
      - Power bench at tt, with every block group on its own supply and the breakdown printed.
    * - DR3
      - critical
      - The model left out ``wl_en`` to far-end ``rwl`` and the keeper's contention, 10 to 13%
        error at ss_cold.
      - Model parameters from block benches, including those two terms.
-     - Model bench (row ``model_access`` at all five corners, 4.3 to 5.9%): it runs the block
+     - Model bench (row ``model_access`` at all five corners, 5.3 to 6.6%): it runs the block
        decks and the transistor read path at each corner and prints each model stage beside
        the read path's stage delay (``stage_*_model_ns`` and ``stage_*_path_ns``).
    * - DR4
@@ -201,8 +202,9 @@ findings below are figures that read better than the circuit is and measurement 
      - ``rd`` dips for about 0.35 ns during a 1 after 1 read while the latch is open.
      - The review left this to a later mode with a replica bitline. It was taken up for power
        (about 10 uW over 16 outputs): ``lat_en`` is now the NOR of ``rnb`` and a two-inverter
-       delay of it, so the latch opens once the bitline has had time to discharge. A replica
-       bitline, which would track the discharge across corners, is still later work.
+       delay of it, so the latch opened once the bitline had had time to discharge. That fixed
+       delay did not track the bitline (RV8), and the replica bitline of RV7 now times the
+       latch.
      - Own row ``access_errors`` at every corner counts a 1 after 1 read whose ``rd`` falls
        below half supply (``access.rd_low11``).
 
@@ -246,7 +248,7 @@ a weak-write test mode to the plan.
        (``benches/timing.sp``) prints how far the main ``rbl`` is below its sense trip when the
        latch opens, with 30 fixed-seed mismatch samples at ss_cold, sf_cold and fs_hot (rows
        ``read_margin_mean``, ``read_margin_sigma``, ``read_timing_errors`` and the goal on mean
-       less 4 sigma), and ``make mc`` runs 1000 samples at ss_cold.
+       less 4 sigma), and a 500-sample run at sf_cold, where CI finds the margin lowest.
    * - RV9
      - minor
      - ``precharge_gap`` was taken at half supply on both edges, while the precharge devices
