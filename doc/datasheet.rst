@@ -351,7 +351,8 @@ its own temperature and, for the rows of the access bench, at -40, 27 and 125 C 
 margins under mismatch use 30 fixed-seed samples at every corner in CI, and the read timing 30
 at ss_cold, sf_cold and fs_hot. A run of 1000 samples of the cell margins (``make mc`` on commit
 abe0ca8) gave 429 mV for the hold margin's mean less 4 sigma and 478 mV for the write margin's;
-the cell's core has not changed since. The read timing's run of 1000 samples is in the README.
+the cell's core has not changed since. A run of 500 samples of the read timing at sf_cold
+(commit 46f4be9, in the README) gave 500.6 mV for its mean less 4 sigma, with no wrong read.
 The power row is met with 0.8 uW to spare, and the plan's 235 uW is not reached; the table below
 and the failure notes give the reasons.
 

@@ -147,6 +147,21 @@ three and that sample still holds 543 mV. The write runs' lowest samples sit 0.0
 further out than a Gaussian tail. The worst 30-sample figures in CI (403 and 459 mV) sit below
 the 1000-sample ones (429 and 478 mV), so the CI extrapolation is not optimistic here.
 
+The read timing under mismatch ran with 500 fixed-seed samples at sf_cold, where CI finds its
+margin lowest (`signoff sim signoff/regfile.toml timing --corner sf_cold --samples 500 -j 8`,
+then `scripts/mc_summary.py --bench timing`, on commit 46f4be9, 80 minutes on 8 cores shared
+for part of the time with a CI run). `make mc` asks for 1000 samples, which take about 30 s each
+on one core here; 1000 did not fit the session that ran it, so 500 were run and are recorded.
+
+| Bench | Corner | Samples | Mean (mV) | Sigma (mV) | Lowest (mV) | Mean - 4 sigma (mV) | Lowest (sigmas) |
+|---|---|---|---|---|---|---|---|
+| timing | sf_cold | 500 | 615.9 | 28.8 | 536.7 | 500.6 | -2.75 |
+
+No sample read wrong. The lowest of 500 Gaussian samples falls on average 3.02 sigma below the
+mean, and the lowest here sits at 2.75 sigma, so the tail is no heavier than Gaussian. The
+figure's spread is mostly the sense trip's own mismatch: at the instant the latch opens, the
+main `rbl` is within 30 mV of ground in every sample (-28 to -3 mV).
+
 ### Layout-aware sizing
 
 The matched groups (read stack, precharge pair, write-driver pair) take their widths from
