@@ -249,7 +249,8 @@ In the sign-off run above, each long run took, on one thread: pattern 260 to 295
 sample and the access bench 13 to 26 s a run. The whole `signoff run` of regfile took 1151 s
 on 8 cores (spec 1094 s, faults 57 s), and the column's 19 s. The whole `.ci/run`, with an
 empty HOME in a fresh clone of commit 2f470f2 beside the project, passed in 1192 s on 8 cores
-(248 tests passed, column and regfile SIGNOFF PASS).
+(248 tests passed, column and regfile SIGNOFF PASS). A fresh clone of commit 3ab83db passed the
+same way in 1739 s, with a pattern run and up to three other ngspice runs sharing the machine.
 
 ## Documents
 
