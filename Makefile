@@ -10,7 +10,7 @@ CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAF_LAYOUTS := rf_bitcell rf_wdrv rf_rdsense rf_olatch rf_repcell
 
-.PHONY: all setup netlist layout generated groups pytest pattern bench signoff freeze plots mc sizing model logic coverage flow test
+.PHONY: all setup netlist layout generated groups pytest pattern bench signoff freeze plots mc mc-cells mc-weak mc-timing sizing model logic coverage flow test
 
 all: netlist
 
@@ -70,15 +70,25 @@ bench: netlist
 freeze: netlist
 	$(PYTHON) scripts/freeze_reference.py
 
-# long mismatch runs (not in CI): the cell margins at the corners where each is worst, and the
-# read timing of the replica at the corner where CI finds its margin lowest
+# long mismatch runs (not in CI): the cell margins at the corners where each is worst, the
+# weak-write margin and the read timing of the replica at the corners where CI finds them lowest
 MC_SAMPLES ?= 1000
 MC_CORNERS ?= sf_cold,fs_hot,ss_cold
 MC_TIMING_CORNER ?= sf_cold
+MC_WEAK_CORNER ?= fs_hot
 MC_CORES ?= 8
-mc: setup netlist layout
+mc: mc-cells mc-weak mc-timing
+
+mc-cells: setup netlist layout
 	signoff sim signoff/regfile.toml hold write --corner $(MC_CORNERS) --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/signoff/mc
 	$(PYTHON) scripts/mc_summary.py build/signoff/mc --samples $(MC_SAMPLES) --out build/mc_summary.md
+
+# the weak-write pass's margin at 1.6 V, 27 C, at the process where CI finds it lowest
+mc-weak: setup netlist
+	signoff sim signoff/regfile.toml write_weak --corner $(MC_WEAK_CORNER) --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/signoff/mc_weak
+	$(PYTHON) scripts/mc_summary.py build/signoff/mc_weak --samples $(MC_SAMPLES) --bench write_weak --out build/mc_weak_summary.md
+
+mc-timing: setup netlist layout
 	signoff sim signoff/regfile.toml timing --corner $(MC_TIMING_CORNER) --samples $(MC_SAMPLES) -j $(MC_CORES) --out build/signoff/mc_timing
 	$(PYTHON) scripts/mc_summary.py build/signoff/mc_timing --samples $(MC_SAMPLES) --bench timing --out build/mc_timing_summary.md
 
@@ -87,7 +97,7 @@ sizing: setup netlist layout
 	$(PYTHON) scripts/size_loop.py
 
 # datasheet curves: read cycles and access against supply at typical, the butterfly at 1.6 V,
-# the write-margin spread of make mc (run it first), the power breakdown, the column and the replica
+# the write-margin spreads of make mc (run it first), the power breakdown, the column and the replica
 plots: setup netlist layout
 	signoff sim signoff/regfile.toml access --corner tt
 	$(PYTHON) scripts/plot_read_cycle.py
@@ -96,6 +106,7 @@ plots: setup netlist layout
 	signoff sim signoff/regfile.toml hold --corner tt,sf_cold,fs_hot --samples 0 --at vdd=1.6 --out build/signoff/curves_hold
 	$(PYTHON) scripts/plot_datasheet.py butterfly build/signoff/curves_hold/spec/hold doc/butterfly.png
 	$(PYTHON) scripts/plot_datasheet.py write-margin build/signoff/mc --samples $(MC_SAMPLES) doc/write_margin.png
+	$(PYTHON) scripts/plot_datasheet.py write-margin build/signoff/mc_weak --bench write_weak --samples $(MC_SAMPLES) doc/weak_write_margin.png
 	signoff sim signoff/regfile.toml power --corner tt --out build/signoff/curves_power
 	$(PYTHON) scripts/plot_datasheet.py power build/signoff/curves_power/spec/power/tt doc/power.png
 	$(PYTHON) scripts/plot_layout.py build/layout/rf_column.gds doc/column_layout.png --turn --width 10 \

@@ -11,7 +11,7 @@ vdrive vdrv 0 {vdd}
 
 xdut clk we wa0 wa1 wa2 wa3
 + wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
-+ re ra0 ra1 ra2 ra3
++ re ra0 ra1 ra2 ra3 wk
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + vcell vwd vrs vlat vdec vreg vctrl 0 rf16x16_core
 

@@ -1,6 +1,9 @@
 * Input drivers and rd loads shared by the whole-macro benches
 * Each pin is driven from its PWL source s_PIN by a kit buffer on the driver supply vdrv
 
+* weak-write pass off
+vwk wk 0 0
+
 * input buffers
 xdrive_clk s_clk 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
 xdrive_we s_we 0 0 vdrv vdrv we sky130_fd_sc_hd__buf_2

@@ -55,13 +55,16 @@ xwire_ra_q2 ra_q2 0 rf_wire_regq
 xwire_ra_q3 ra_q3 0 rf_wire_regq
 xwire_wd_q0 wd_q0 0 rf_wire_regq
 
+* write word-line rail in normal use
+xvwl 0 vwl vdd 0 rf_vwl
+
 * decoders
 xwdec wa_q0 wa_q1 wa_q2 wa_q3 wl_en_w
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ vdd 0 rf_dec4x16
++ vwl vdd 0 rf_dec4x16
 xrdec ra_q0 ra_q1 ra_q2 ra_q3 wl_en_r
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdd 0 rf_dec4x16
++ vdd vdd 0 rf_dec4x16
 
 * replica bitline
 xreplica rwlr pre_b rblr rdone vdd 0 rf_replica

@@ -9,12 +9,14 @@ T {pb (the predecoder without the enable) settles in the low phase, so its devic
 T {pa (the enabled predecoder line, last to arrive) on the device next to the output} 40 -600 0 0 0.25 0.25 {}
 T {word-line driver} 520 -640 0 0 0.4 0.4 {}
 T {pfet off in standby (wl low): L=0.2 cuts its ff 125 C leakage ~500x for ~20% drive. 2.5 um: the 0.63 um read stacks load rwl lightly} 520 -600 0 0 0.25 0.25 {}
+T {source on vwl, the word-line rail (vdd, or 0.1 vdd lower in the weak-write pass); body on vdd, so the pfet stays off with nb at vdd} 520 -570 0 0 0.25 0.25 {}
 T {load: 16 columns of gates (write: 32 access devices 0.7/0.15, read: 16 read stacks) and the row wire. NAND2 pfets: nb is high in standby, no drain bias, so L=0.15} 40 -60 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 880 -560 0 0 {name=p1 lab=pa}
 C {devices/iopin.sym} 880 -530 0 0 {name=p2 lab=pb}
 C {devices/iopin.sym} 880 -500 0 0 {name=p3 lab=wl}
-C {devices/iopin.sym} 880 -470 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} 880 -440 0 0 {name=p5 lab=vss}
+C {devices/iopin.sym} 880 -470 0 0 {name=p6 lab=vwl}
+C {devices/iopin.sym} 880 -440 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} 880 -410 0 0 {name=p5 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -480 0 0 {name=M1
 L=0.15
 W=0.84
@@ -87,7 +89,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 560 -480 0 0 {name=l17 lab=nb}
-C {devices/lab_pin.sym} 600 -510 0 0 {name=l18 lab=vdd}
+C {devices/lab_pin.sym} 600 -510 0 0 {name=l18 lab=vwl}
 C {devices/lab_pin.sym} 600 -450 0 0 {name=l19 lab=wl}
 C {devices/lab_pin.sym} 600 -480 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -360 0 0 {name=M6

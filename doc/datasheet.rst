@@ -28,6 +28,8 @@ Features
 - Standby current of 0.74 uA at 1.95 V, 125 C, fast corner, with clk stopped low.
 - March C- engine with two data backgrounds (0x0000 and 0x5555) and its own input
   multiplexer, 100% coverage of the 6784 injected faults on the model.
+- Weak-write test pass: the engine runs March C- a second time with the write word lines at
+  0.9 vdd, which fails at 27 C every write-path defect that fails a write at -40 or 125 C.
 - Real-number model within 6.6% of the transistors on read access at every corner.
 - Drawn critical column of 6.40 x 63.95 um (409.28 um2) and replica bitline of 6.40 x 51.12 um
   (327.17 um2).
@@ -37,12 +39,13 @@ Block diagram
 
 ::
 
-   test_mode, start ─► rf_bist: March C- engine and input multiplexer ─► done, fail, fail_addr[3:0]
-   sys_* ports ──────►    │ we, wa, wd, re, ra                ▲ rd
+   test_mode, start, weak_en ─► rf_bist: March C- engine and input multiplexer ─► done, fail, fail_addr, fail_pass
+   sys_* ports ──────►    │ we, wa, wd, re, ra, wk            ▲ rd
                           ▼                                   │
    clk ─────────► rf_ctrl ──► rclk, rclk_b, wl_en_w, wl_en_r, pre_b, lat_en, rwlr
                     ▲ rdone ◄── rf_replica: 16 rf_repcell and the column's sense, on rwlr
    we, wa[3:0] ─► rf_dlat x5 ──► write decoder (rf_predec x2, rf_wldrv x16) ─► wwl[15:0]
+   wk ─────────► rf_vwl ──► vwl, the write word-line drivers' rail
    re, ra[3:0] ─► rf_dlat x5 ──► read decoder  (rf_predec x2, rf_wldrv x16) ─► rwl[15:0]
    wd[15:0] ───► rf_dlat x16 ─► rf_wdrv x16 ─► wbl, wblb ─┐
                                                            ▼
@@ -83,6 +86,10 @@ Pins
    * - rd[15:0]
      - output
      - read data, valid from the access time until the next read cycle
+   * - wk
+     - input
+     - weak-write pass: 1 lowers the write word lines to 0.9 vdd, 0 in normal use; set by
+       ``rf_bist`` a cycle before the first write of the pass
    * - vdd, vss
      - supply
      - 1.6 to 1.95 V and ground
@@ -105,21 +112,28 @@ Pins
    * - start
      - input
      - a rising edge starts a run while test mode is on
+   * - weak_en
+     - input
+     - 1 at start adds the weak-write pass after the normal one; taken with ``start``
    * - sys_we, sys_wa[3:0], sys_wd[15:0], sys_re, sys_ra[3:0]
      - input
      - the sequencer's and the host's ports
    * - rd[15:0]
      - input
      - the macro's read data
-   * - we, wa[3:0], wd[15:0], re, ra[3:0]
+   * - we, wa[3:0], wd[15:0], re, ra[3:0], wk
      - output
-     - to the macro; the engine's own values change on the falling edge
+     - to the macro; the engine's own values change on the falling edge, and ``wk`` is 0 outside
+       test mode
    * - done, fail
      - output
      - end of the run, and a mismatch seen in it
    * - fail_addr[3:0]
      - output
      - the first failing address
+   * - fail_pass
+     - output
+     - the pass of the first failure: 0 normal, 1 weak-write
 
 Timing
 ------
@@ -446,7 +460,10 @@ replica is fed from the sense supply, so its power is measured with that group. 
 measured column is the landed design before the replica and the input latches (``make signoff``
 on commit ebd607b), the second the present design (``make signoff`` on commit 966167d, the run
 of the figures above). The steps between them, each with its power run, are in
-doc/failures.rst.
+doc/failures.rst. The weak-write rail ``rf_vwl`` sits in the decoder group and switches
+nothing in normal use. Its first, 8 um switch slowed the write word line and cost 1.1 uW in the
+cells and write drivers, and with the 32 um switch the power bench at tt gives 249.2 uW again
+(doc/failures.rst).
 
 The switched capacitance of a group is the sum, over the nets that its supply charges, of each
 net's capacitance times the number of times that net charges from 0 to vdd in a cycle. For
@@ -524,12 +541,76 @@ The tester runs the engine at 1.6 V and 50 MHz as follows.
 1. Hold ``rst_n`` low for a cycle, then release it.
 2. Raise ``test_mode``. The rising edge takes it, and from the next falling edge the engine owns
    the macro's ports and leaves them idle (``we`` and ``re`` low).
-3. Raise ``start`` for at least one rising edge. The engine runs
+3. Set ``weak_en`` and raise ``start`` for at least one rising edge. The engine runs
    {c(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); c(r0)} with the background 0x0000 and
    then with 0x5555, where 0 stands for the background and 1 for its inverse. That is 320
-   operations, one a cycle, so ``done`` rises 324 falling edges after start is raised (about
-   6.5 us at 50 MHz).
-4. Read ``fail`` and ``fail_addr`` once ``done`` is high. They hold until the next start.
+   operations, one a cycle. With ``weak_en`` high the weak-write pass follows: ``wk`` rises, one
+   cycle passes with no operation while the write word-line rail settles, and the same 640
+   operations run again with ``wk`` high. ``wk`` falls after the last read of that pass.
+4. Read ``fail``, ``fail_addr`` and ``fail_pass`` once ``done`` is high. They hold until the
+   next start. ``done`` rises 324 falling edges after start for the normal pass alone (about
+   6.5 us at 50 MHz), and 646 with the weak-write pass (about 12.9 us).
+
+The two passes screen different defects. The normal pass finds stuck-at, transition and
+coupling faults. The weak-write pass finds cells whose write path is weak enough to fail hot in
+the field although they still write at room temperature: a resistance in series with a write
+access device lowers the write margin as the die warms, so a plain March C- at 27 C passes it.
+In the weak-write pass ``rf_vwl`` lowers the write word lines to 0.9 vdd (159 mV below vdd at
+1.6 V), which takes more margin from a weak write path than heating the die to 125 C does. The
+reads are unchanged. The table gives the series resistance at the bitline end of one write
+access device at which a write fails at 1.6 V, on the q side and the qb side, from the screen
+bench (``signoff sim signoff/regfile.toml screen`` at the five corners, which take the
+process from the corner and set 1.6 V and the temperatures themselves).
+
+.. list-table:: Failing defect resistance at 1.6 V (kOhm, q side / qb side)
+   :header-rows: 1
+   :widths: 16 20 20 24 12
+
+   * - Process
+     - Normal, -40 C
+     - Normal, 125 C
+     - Weak-write pass, 27 C
+     - Ratio
+   * - tt
+     - 93.8 / 98.6
+     - 62.5 / 62.5
+     - 45.9 / 46.9
+     - 0.750
+   * - ss
+     - 139.6 / 143.6
+     - 83.0 / 83.0
+     - 58.6 / 58.6
+     - 0.706
+   * - ff
+     - 70.3 / 73.2
+     - 50.8 / 50.8
+     - 39.1 / 39.1
+     - 0.769
+   * - sf
+     - 89.8 / 102.5
+     - 85.9 / 87.9
+     - 57.6 / 57.6
+     - 0.670
+   * - fs
+     - 69.3 / 69.3
+     - 41.0 / 41.0
+     - 27.3 / 27.3
+     - 0.667
+
+The ratio is the weak-write pass's figure over the smaller normal-mode one, the larger of the
+two sides. It is below 1 at every process, so a defect that fails a write in the field at
+either temperature fails the weak-write pass at 27 C. A good cell must still write in the
+pass: its word-line write margin against the lowered rail at 1.6 V, 27 C has a mean of 414 to
+616 mV over the five processes with 30 mismatch samples each, lowest at fs. A 1000-sample run
+at fs (``make mc-weak``) gave a mean of 419.2 mV, a sigma of 25.5 mV and a lowest sample of
+330.0 mV.
+
+.. figure:: weak_write_margin.png
+
+   Word-line write margin in the weak-write pass at 1.6 V, 27 C over 1000 fixed-seed mismatch
+   samples at fs, where the CI run finds it lowest (``make mc-weak`` on the working tree of the
+   weak-write change, plotted by the ``make plots`` step ``plot_datasheet.py write-margin
+   --bench write_weak``).
 
 A read cycle of the engine holds ``we`` low and a write cycle holds ``re`` low, so no cycle reads
 and writes one address. The engine compares ``rd`` half a cycle (10 ns) after the rising edge
@@ -559,20 +640,30 @@ that started the read, twice the 5 ns access limit.
      - 1920
      - 0
      - 100%
+   * - Weak write path, each bit, each direction (weak-write pass only)
+     - 512
+     - 0
+     - 100%
 
 Adjacent cells are bits i and i+1 of one word, and bit i of words w and w+1. A coupling fault
 takes effect once the aggressor's write has completed. The 0x5555 background is what finds the
 coupling faults inside a word that force the victim to the value just written to it (960 of
-them), which a solid background writes into both cells at once. Note that March C- at full
-word-line level passes a cell with a small write margin, so a weak-write screen is later work.
+them), which a solid background writes into both cells at once.
+
+Every fault runs with ``weak_en`` high, as on the tester. The first four classes count as found
+only when the normal pass fails, with the right address. A weak-write cell in the model writes
+in normal mode and keeps its old value in one direction in the weak-write pass; the normal pass
+of all 512 such runs passed, and the weak-write pass failed every one with ``fail_pass`` high
+and the right address.
 
 The engine goes through the stock OpenROAD flow on sky130hd (the flow bench of the run above).
-Synthesis gives 215 cells with 35 flip-flops, 30 of them on the falling edge, and the placed
-block holds 3004 um2 of cells at 57% utilisation. The routed block has no routing or antenna
-violation. With a 5% derate early and late, its worst setup slack is 0.905 ns at the slow
-corner and 3.897 ns at the fast one, and its worst hold slack 0.633 and 0.194 ns. The outputs
-to the macro are constrained by the macro's own setup (0.3 ns) and hold (0.6 ns), rd arrives
-between 1.0 and 5.0 ns after the rising edge, and the other inputs between 1.0 and 10.0 ns.
+Synthesis gives 242 cells with 43 flip-flops, 37 of them on the falling edge, and the placed
+block holds 3314 um2 of cells at 52% utilisation. The routed block has no routing or antenna
+violation. With a 5% derate early and late, its worst setup slack is 2.095 ns at the slow
+corner and 4.125 ns at the fast one, and its worst hold slack 0.666 and 0.207 ns. The outputs
+to the macro, ``wk`` among them, are constrained by the macro's own setup (0.3 ns) and hold
+(0.6 ns), rd arrives between 1.0 and 5.0 ns after the rising edge, and the other inputs, with
+``weak_en``, between 1.0 and 10.0 ns.
 
 Model
 -----
@@ -590,6 +681,12 @@ bitline term + t_sense. If that came after the latch opens, the model gives X on
 prints an error at start-up, since the macro would then read a 1 late. A read and a write to one
 address in one cycle prints an error and gives X on the word, and an input change inside the
 0.3 ns setup or 0.6 ns hold is counted and reported.
+
+The model has the ``wk`` input too. Two arrays in it, ``weak_fall`` and ``weak_rise``, mark the
+cells whose write path is too weak for the lowered word line in that direction. They are clear
+at start, since a good die has no such cell, and only a testbench sets them (the coverage run's
+fault wrapper does). With ``wk`` high a marked cell keeps its old value instead of being
+written, and with ``wk`` low every cell writes.
 
 .. list-table:: Model parameters and error at each corner (model bench of the run named at the top)
    :header-rows: 1

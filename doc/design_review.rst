@@ -100,8 +100,8 @@ work that will. Runs named here are ``signoff run signoff/regfile.toml`` (the wh
    * - DR13
      - note
      - March C- at full word-line level passes a cell with about 50 mV of write margin.
-     - None within the specification; a weak-write screen is a later mode.
-     - Later work.
+     - None within the specification. The weak-write pass of RV12 screens it.
+     - The rows of RV12.
    * - DR14
      - note
      - A configuration of kind analog cannot include the locked limits.
@@ -274,6 +274,13 @@ a weak-write test mode to the plan.
      - major for the test mode
      - March C- at 1.6 V and room temperature passes a cell whose write path holds a resistance
        that stops the write only when hot.
-     - None yet. A weak-write pass with the write word line 150 to 200 mV below vdd is planned
-       as a second pass of the engine.
-     - Later work: the weak-write mode with its screen bench and rows.
+     - ``rf_vwl`` feeds the write word-line drivers. The test input ``wk`` turns its rail switch
+       off and a divider of ten equal poly units holds the rail at 0.9 vdd (158 to 194 mV low
+       from 1.6 to 1.95 V). ``rf_bist`` runs March C- again with ``wk`` high as a second pass
+       when ``weak_en`` is set, and ``fail_pass`` says which pass failed first.
+     - Own rows ``rail_drop`` (every corner, 1.6 and 1.95 V), ``screen_ratio`` (the screen bench
+       at every process), ``weak_write_margin_mean`` and ``_sigma`` with the goal on mean less
+       4 sigma (30 samples at each process, 1.6 V, 27 C), ``weak_pass_coverage`` and
+       ``weak_pass_normal_fails`` (512 weak-cell faults in the coverage run), the planted fault
+       ``weak_pass_rail_shorted``, and a 1000-sample run of the weak-pass margin at fs_hot
+       (``make mc-weak``).

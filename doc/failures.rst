@@ -296,3 +296,15 @@ before the edge, the integral clamps at its start and the nominal clk to q comes
 or negative, so the rule meant nothing. A setup case now passes when q ends right and its d to
 q, from the data's own change at the pin, is at most 1.1 times that at the largest offset. A
 hold case passes when q ends right and never crosses half supply after the edge.
+
+Weak-write rail switch cost the power row
+-----------------------------------------
+The first ``rf_vwl`` held ``vwl`` at vdd through an 8 um pfet. The write word line then rose
+about 15% slower than from vdd itself, the 16 cells and their write drivers fought for longer,
+and the power bench at tt gave 250.3 uW against 250 uW (cells 7.3 uW, write drivers 45.3 uW,
+against 6.7 and 44.9 uW before; the decoder group did not move). A one-row deck at tt put the
+extra at 6.9 fJ a write against a direct vdd connection, falling to 1.3 fJ with a 32 um switch
+and 0.7 fJ with 64 um. The switch is now 32 um, and the power bench at tt gives 249.2 uW again
+(cells 6.6 uW, write drivers 44.9 uW), the same as before the rail was added
+(``signoff sim signoff/regfile.toml power --corner tt``, both runs on the working tree of this
+change).

@@ -4,6 +4,8 @@
 // The replica bitline times the read: it discharges like a column reading 1, its sense output
 // opens the output latch once, and rd takes the word then, 0 or 1 alike. A column reading 1 must
 // have tripped its own sense by that time, or the bit comes out unknown. With re low, rd holds.
+// With wk high (the weak-write pass) a cell marked in weak_fall or weak_rise keeps its old value
+// instead of being written from 1 to 0 or from 0 to 1.
 `timescale 1ns / 1ps
 
 module rf16x16_model #(
@@ -34,6 +36,7 @@ module rf16x16_model #(
   input  logic        we,
   input  logic [3:0]  wa,
   input  logic [15:0] wd,
+  input  logic        wk,
   input  logic        re,
   input  logic [3:0]  ra,
   output logic [15:0] rd
@@ -53,6 +56,12 @@ module rf16x16_model #(
   logic [15:0] mem [16];
   logic [15:0] read_word;
 
+  // Cells whose write path is too weak for the lowered write word line. They belong to the die
+  // like mem, so only a testbench sets them.
+  logic [15:0] weak_fall [16];
+  logic [15:0] weak_rise [16];
+  logic [15:0] write_kept;
+
   // input window checks, counted for benches and reported as errors
   int  conflicts = 0;
   int  window_violations = 0;
@@ -61,6 +70,10 @@ module rf16x16_model #(
 
   initial begin
     rd = '0;
+    for (int word = 0; word < 16; word++) begin
+      weak_fall[word] = '0;
+      weak_rise[word] = '0;
+    end
     if (I_STACK_UA <= I_KEEPER_UA)
       $error("rf16x16_model: read stack current %0.1f uA does not beat the keeper's %0.1f uA",
              I_STACK_UA, I_KEEPER_UA);
@@ -69,7 +82,7 @@ module rf16x16_model #(
              T_SENSED_NS, T_CLK_LATEN_NS);
   end
 
-  always @(we, wa, wd, re, ra) begin
+  always @(we, wa, wd, wk, re, ra) begin
     t_input_change = $realtime;
     if (t_input_change - t_clk_rise < T_HOLD_NS) begin
       window_violations++;
@@ -104,8 +117,11 @@ module rf16x16_model #(
       rd <= #(T_READ_NS) read_word;
     end
 
-    if (we)
-      mem[wa] <= wd;
+    // an unknown old value of a weak cell stays unknown
+    if (we) begin
+      write_kept = {16{wk}} & ((weak_fall[wa] & mem[wa] & ~wd) | (weak_rise[wa] & ~mem[wa] & wd));
+      mem[wa] <= (mem[wa] & write_kept) | (wd & ~write_kept);
+    end
   end
 
 endmodule

@@ -1,18 +1,21 @@
 // rf_bist: March C- engine and input multiplexer in front of the rf16x16 macro
 //
 // With test_mode high the engine owns the macro's ports and runs
-// {c(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); c(r0)} once with the background 0x0000
-// and once with 0x5555, one operation per cycle, and reports done, fail and the first failing
-// address. With test_mode low the system's ports pass straight through. rst_n, test_mode and
-// start are taken at the rising clk edge like the macro's own inputs. The engine itself runs on
-// the falling edge, so everything it drives changes mid-cycle, well inside the macro's input
-// window around the rising edge, and it samples rd half a cycle after the macro's access.
+// {c(w0); up(r0,w1); up(r1,w0); down(r0,w1); down(r1,w0); c(r0)} with the backgrounds 0x0000 and
+// 0x5555, one operation per cycle, and reports done, fail, the first failing address and the pass
+// it failed in. If weak_en was high at start, a weak-write pass with wk high follows, which waits
+// one idle cycle for the lowered write word-line rail to settle and runs both backgrounds again.
+// With test_mode low the system's ports pass straight through and wk stays low. rst_n, test_mode,
+// start and weak_en are taken at the rising clk edge like the macro's own inputs, while the engine
+// runs on the falling edge, so everything it drives changes mid-cycle, well inside the macro's
+// input window, and it samples rd half a cycle after the macro's access.
 
 module rf_bist (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        test_mode,
   input  logic        start,
+  input  logic        weak_en,
 
   // system ports
   input  logic        sys_we,
@@ -28,16 +31,19 @@ module rf_bist (
   output logic [15:0] wd,
   output logic        re,
   output logic [3:0]  ra,
+  output logic        wk,
 
   // result
   output logic        done,
   output logic        fail,
-  output logic [3:0]  fail_addr
+  output logic [3:0]  fail_addr,
+  output logic        fail_pass
 );
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     Idle,
     Run,
+    Settle,
     Drain,
     Finished
   } state_e;
@@ -54,10 +60,12 @@ module rf_bist (
 
   state_e      state_q, state_d;
   logic        reset_release_q;
-  logic        test_mode_in_q, start_in_q;
+  logic        test_mode_in_q, start_in_q, weak_en_in_q;
   logic        mode_q;
-  logic        start_q, start_prev_q;
+  logic        start_q, start_prev_q, weak_en_q;
   logic        start_pulse;
+  logic        weak_run_q, weak_run_d;
+  logic        weak_pass_q, weak_pass_d;
   logic        background_q, background_d;
   logic [2:0]  element_q, element_d;
   logic [3:0]  address_q, address_d;
@@ -70,13 +78,15 @@ module rf_bist (
   logic        test_we_q, test_re_q;
   logic [3:0]  test_addr_q;
   logic [15:0] test_wd_q;
+  logic        wk_q;
 
   // the read in flight and what it must return
   logic        expect_valid_q;
   logic [15:0] expect_data_q;
   logic [3:0]  expect_addr_q;
+  logic        expect_weak_q;
 
-  logic        done_q, fail_q;
+  logic        done_q, fail_q, fail_pass_q;
   logic [3:0]  fail_addr_q;
 
   logic [15:0] background;
@@ -120,6 +130,8 @@ module rf_bist (
   // next operation
   always_comb begin
     state_d       = state_q;
+    weak_run_d    = weak_run_q;
+    weak_pass_d   = weak_pass_q;
     background_d  = background_q;
     element_d     = element_q;
     address_d     = address_q;
@@ -129,6 +141,8 @@ module rf_bist (
       Idle, Finished: begin
         if (mode_q && start_pulse) begin
           state_d       = Run;
+          weak_run_d    = weak_en_q;
+          weak_pass_d   = 1'b0;
           background_d  = 1'b0;
           element_d     = ElemInit;
           address_d     = 4'd0;
@@ -151,12 +165,24 @@ module rf_bist (
           element_d     = ElemInit;
           address_d     = 4'd0;
           write_phase_d = 1'b1;
+        end else if (weak_run_q && !weak_pass_q) begin
+          state_d       = Settle;
+          weak_pass_d   = 1'b1;
+          background_d  = 1'b0;
+          element_d     = ElemInit;
+          address_d     = 4'd0;
+          write_phase_d = 1'b1;
         end else begin
           state_d = Drain;
         end
       end
 
-      Drain: state_d = Finished;
+      // wk is up and no operation goes out for one cycle
+      Settle: state_d = Run;
+
+      // After the weak pass, done waits a cycle for wk to fall, so the tester never sees done
+      // while the write rail is still lowered.
+      Drain: if (!wk_q) state_d = Finished;
 
       default: state_d = Idle;
     endcase
@@ -177,10 +203,12 @@ module rf_bist (
       reset_release_q <= 1'b0;
       test_mode_in_q  <= 1'b0;
       start_in_q      <= 1'b0;
+      weak_en_in_q    <= 1'b0;
     end else begin
       reset_release_q <= 1'b1;
       test_mode_in_q  <= test_mode;
       start_in_q      <= start;
+      weak_en_in_q    <= weak_en;
     end
   end
 
@@ -189,7 +217,10 @@ module rf_bist (
       mode_q         <= 1'b0;
       start_q        <= 1'b0;
       start_prev_q   <= 1'b0;
+      weak_en_q      <= 1'b0;
       state_q        <= Idle;
+      weak_run_q     <= 1'b0;
+      weak_pass_q    <= 1'b0;
       background_q   <= 1'b0;
       element_q      <= ElemInit;
       address_q      <= 4'd0;
@@ -198,17 +229,23 @@ module rf_bist (
       test_re_q      <= 1'b0;
       test_addr_q    <= 4'd0;
       test_wd_q      <= 16'h0000;
+      wk_q           <= 1'b0;
       expect_valid_q <= 1'b0;
       expect_data_q  <= 16'h0000;
       expect_addr_q  <= 4'd0;
+      expect_weak_q  <= 1'b0;
       done_q         <= 1'b0;
       fail_q         <= 1'b0;
       fail_addr_q    <= 4'd0;
+      fail_pass_q    <= 1'b0;
     end else begin
       mode_q        <= test_mode_in_q;
       start_q       <= start_in_q && test_mode_in_q;
       start_prev_q  <= start_q;
+      weak_en_q     <= weak_en_in_q;
       state_q       <= state_d;
+      weak_run_q    <= weak_run_d;
+      weak_pass_q   <= weak_pass_d;
       background_q  <= background_d;
       element_q     <= element_d;
       address_q     <= address_d;
@@ -219,24 +256,30 @@ module rf_bist (
       test_addr_q <= address_q;
       test_wd_q   <= op_we ? op_data : 16'h0000;
 
+      // wk rises as the weak pass settles and falls after its last operation
+      wk_q <= mode_q && weak_pass_q && (state_q == Settle || state_q == Run);
+
       expect_valid_q <= op_re;
       expect_data_q  <= op_data;
       expect_addr_q  <= address_q;
+      expect_weak_q  <= weak_pass_q;
 
       // rd of the read issued half a cycle before the last rising edge; after an exit from test
       // mode that read never reached the macro
       if (mode_q && expect_valid_q && mismatch && !fail_q) begin
         fail_q      <= 1'b1;
         fail_addr_q <= expect_addr_q;
+        fail_pass_q <= expect_weak_q;
       end
 
-      if (state_q == Drain)
+      if (state_q == Drain && !wk_q)
         done_q <= 1'b1;
 
       if ((state_q == Idle || state_q == Finished) && state_d == Run) begin
         done_q      <= 1'b0;
         fail_q      <= 1'b0;
         fail_addr_q <= 4'd0;
+        fail_pass_q <= 1'b0;
       end
     end
   end
@@ -249,17 +292,20 @@ module rf_bist (
       wd = test_wd_q;
       re = test_re_q;
       ra = test_addr_q;
+      wk = wk_q;
     end else begin
       we = sys_we;
       wa = sys_wa;
       wd = sys_wd;
       re = sys_re;
       ra = sys_ra;
+      wk = 1'b0;
     end
   end
 
   assign done      = done_q;
   assign fail      = fail_q;
   assign fail_addr = fail_addr_q;
+  assign fail_pass = fail_pass_q;
 
 endmodule

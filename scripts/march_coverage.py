@@ -2,16 +2,27 @@
 """Fault coverage of the March C- engine on the rf16x16 model, in one Icarus run."""
 
 import sys
+import time
 
 from logic_bench import BenchError, read_figures, run_folder, simulate, whole_numbers
 
 BENCH = "benches/logic/rf_bist_coverage_tb.sv"
 TOP = "rf_bist_coverage_tb"
 
+# Every fault runs with weak_en high, as on the tester. A March C- fault counts as found only when
+# the normal pass fails, so coverage_pct is the normal pass's own coverage.
+
 # fault classes and their sizes: every bit twice, and 960 ordered adjacent pairs
 CLASSES = {"stuck_at": 512, "transition": 512, "idempotent": 3840, "inversion": 1920}
+
+# Weak-write faults, every bit in both directions. A run counts as missed unless the weak-write
+# pass fails at the right word, so a normal-pass failure is counted both ways.
+WEAK_WRITE = 512
+WEAK_COUNTS = ("weak_write_faults", "weak_write_normal_fails", "weak_write_missed")
+WEAK_KINDS = ("weak_fall", "weak_rise")
+
 COUNTS = (*(f"{name}_{part}" for name in CLASSES for part in ("faults", "missed")),
-          "faults", "missed", "address_errors", "unfinished", "selfcheck_failures")
+          "faults", "missed", *WEAK_COUNTS, "address_errors", "unfinished", "selfcheck_failures")
 FIGURES = (*COUNTS, "coverage_pct")
 MISSED = "missed:"
 MISSED_FILE = "missed_faults.txt"
@@ -36,6 +47,10 @@ def coverage_pct(faults, missed):
     return 100.0 * (faults - missed) / faults
 
 
+def is_weak_write(name):
+    return name.split()[0] in WEAK_KINDS
+
+
 def check_counts(figures, missed):
     """Cross-check the coverage figures and the list of misses; return the coverage of each
     class in percent."""
@@ -51,8 +66,20 @@ def check_counts(figures, missed):
     class_missed = sum(counts[f"{name}_missed"] for name in CLASSES)
     if counts["missed"] != class_missed:
         raise BenchError(f"{counts['missed']} missed faults, but the classes add up to {class_missed}")
-    if len(missed) != counts["missed"]:
-        raise BenchError(f"{counts['missed']} missed faults, but {len(missed)} are listed")
+    march_missed = [name for name in missed if not is_weak_write(name)]
+    if len(march_missed) != counts["missed"]:
+        raise BenchError(f"{counts['missed']} missed faults, but {len(march_missed)} are listed")
+
+    if counts["weak_write_faults"] != WEAK_WRITE:
+        raise BenchError(f"{counts['weak_write_faults']} weak-write faults, expected {WEAK_WRITE}")
+    if counts["weak_write_missed"] > WEAK_WRITE:
+        raise BenchError(f"{counts['weak_write_missed']} weak-write faults missed out of {WEAK_WRITE}")
+    if counts["weak_write_normal_fails"] > counts["weak_write_missed"]:
+        raise BenchError(f"{counts['weak_write_normal_fails']} weak-write faults failed the normal pass, "
+                         f"but only {counts['weak_write_missed']} are counted as missed")
+    weak_missed = len(missed) - len(march_missed)
+    if weak_missed != counts["weak_write_missed"]:
+        raise BenchError(f"{counts['weak_write_missed']} missed weak-write faults, but {weak_missed} are listed")
 
     expected = coverage_pct(counts["faults"], counts["missed"])
     if abs(figures["coverage_pct"] - expected) > PCT_TOLERANCE:
@@ -63,6 +90,7 @@ def check_counts(figures, missed):
 
 def main():
     folder = run_folder("build/coverage")
+    started = time.monotonic()
     try:
         output = simulate(TOP, BENCH, folder)
         figures = read_figures(output, "coverage", FIGURES)
@@ -71,6 +99,7 @@ def main():
     except BenchError as error:
         print(f"coverage: {error}", file=sys.stderr)
         return 1
+    print(f"coverage: simulation took {time.monotonic() - started:.1f} s")
 
     missed_file = folder / MISSED_FILE
     missed_file.write_text("".join(f"{name}\n" for name in missed))

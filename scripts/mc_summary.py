@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Summary of a long mismatch run of the hold, write and read-timing benches (make mc).
+"""Summary of a long mismatch run of the hold, write, weak-write and read-timing benches (make mc).
 
 Reads each sample's figure from its run folder (run.log, or post.log for the hold margin),
 and prints per bench and corner: samples, mean, sigma, lowest sample, mean less 4 sigma, and
@@ -12,9 +12,12 @@ import statistics
 import sys
 from pathlib import Path
 
-FIGURES = {"hold": "snm_mv", "write": "wl_margin_mv", "timing": "margin_open_mv"}
-# the cell benches run at a set supply (ss_cold_vdd_1.6_sample_7), the timing bench at the corner's
-SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)(?:_vdd_(?P<vdd>[\d.]+))?_sample_(?P<sample>\d+)$")
+FIGURES = {"hold": "snm_mv", "write": "wl_margin_mv", "write_weak": "wl_margin_mv",
+           "timing": "margin_open_mv"}
+# the cell benches run at a set supply (ss_cold_vdd_1.6_sample_7), the weak-write bench at a set
+# temperature too (fs_hot_temp_27_vdd_1.6_sample_7), the timing bench at the corner's own
+SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)(?:_temp_(?P<temp>-?[\d.]+))?(?:_vdd_(?P<vdd>[\d.]+))?"
+                           r"_sample_(?P<sample>\d+)$")
 
 
 def read_figure(folder, name):

@@ -93,22 +93,29 @@ def plot_butterfly(bench_folder, out):
     figure.savefig(out, dpi=100)
 
 
-def plot_write_margin(run_folder, samples, out):
-    values = collect(run_folder, "write", samples)
+MARGIN_PLOTS = {
+    "write": ("Write margin at 1.6 V under mismatch", 200),
+    "write_weak": ("Write margin in the weak-write pass, 1.6 V, 27 C", 100),
+}
+
+
+def plot_write_margin(run_folder, samples, out, bench="write"):
+    title, limit = MARGIN_PLOTS[bench]
+    values = collect(run_folder, bench, samples)
     figure, axes = plt.subplots(figsize=(5, 3.4))
     for corner in sorted(values):
         axes.hist(values[corner], bins=40, histtype="step", linewidth=1.2,
                   label=f"{corner}, {len(values[corner])} samples")
-    axes.axvline(200, color="grey", linestyle="--", linewidth=1, label="mean less 4 sigma limit")
+    axes.axvline(limit, color="grey", linestyle="--", linewidth=1, label="mean less 4 sigma limit")
     axes.set_xlabel("word-line write margin (mV)")
     axes.set_ylabel("samples")
-    axes.set_title("Write margin at 1.6 V under mismatch", fontsize=10)
+    axes.set_title(title, fontsize=10)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
     for corner in sorted(values):
-        print(f"write margin {corner}: {len(values[corner])} samples, lowest {min(values[corner]):.1f} mV")
+        print(f"{bench} margin {corner}: {len(values[corner])} samples, lowest {min(values[corner]):.1f} mV")
 
 
 def power_breakdown(run):
@@ -148,6 +155,7 @@ def main(argv):
     margin = sub.add_parser("write-margin")
     margin.add_argument("run", help="the out folder of make mc")
     margin.add_argument("--samples", type=int, required=True)
+    margin.add_argument("--bench", choices=sorted(MARGIN_PLOTS), default="write")
     margin.add_argument("out")
     power = sub.add_parser("power")
     power.add_argument("run", help="the folder of a power run at tt")
@@ -159,7 +167,7 @@ def main(argv):
         elif args.plot == "butterfly":
             plot_butterfly(args.runs, args.out)
         elif args.plot == "write-margin":
-            plot_write_margin(args.run, args.samples, args.out)
+            plot_write_margin(args.run, args.samples, args.out, args.bench)
         else:
             plot_power(args.run, args.out)
     except (ValueError, OSError) as error:

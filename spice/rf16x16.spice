@@ -3,7 +3,7 @@
 
 .subckt rf16x16_core clk we wa0 wa1 wa2 wa3
 + wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
-+ re ra0 ra1 ra2 ra3
++ re ra0 ra1 ra2 ra3 wk
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + vcell vwd vrs vlat vdec vreg vctrl vss
 
@@ -71,13 +71,16 @@ xwire_ra_q1 ra_q1 vss rf_wire_regq
 xwire_ra_q2 ra_q2 vss rf_wire_regq
 xwire_ra_q3 ra_q3 vss rf_wire_regq
 
+* write word-line rail: vdd, or 0.1 vdd lower in the weak-write pass
+xvwl wk vwl vdec vss rf_vwl
+
 * decoders
 xwdec wa_q0 wa_q1 wa_q2 wa_q3 wl_en_w
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ vdec vss rf_dec4x16
++ vwl vdec vss rf_dec4x16
 xrdec ra_q0 ra_q1 ra_q2 ra_q3 wl_en_r
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdec vss rf_dec4x16
++ vdec vdec vss rf_dec4x16
 
 * array
 xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -90,12 +93,12 @@ xarray wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 
 .subckt rf16x16 clk we wa0 wa1 wa2 wa3
 + wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
-+ re ra0 ra1 ra2 ra3
++ re ra0 ra1 ra2 ra3 wk
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + vdd vss
 xcore clk we wa0 wa1 wa2 wa3
 + wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
-+ re ra0 ra1 ra2 ra3
++ re ra0 ra1 ra2 ra3 wk
 + rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7 rd8 rd9 rd10 rd11 rd12 rd13 rd14 rd15
 + vdd vdd vdd vdd vdd vdd vdd vss rf16x16_core
 .ends

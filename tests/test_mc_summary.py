@@ -60,3 +60,18 @@ def test_timing_samples_run_at_the_corner_supply(tmp_path):
     values = mc.collect(tmp_path, "timing", 3)
     assert values == {"ss_cold": [730.0, 700.0, 760.0]}
     assert mc.summary(values["ss_cold"])["lowest"] == 700.0
+
+
+def test_weak_write_samples_carry_their_temperature_in_the_folder_name(tmp_path):
+    for k, value in enumerate([414.0, 380.0, 450.0], start=1):
+        folder = tmp_path / "spec" / "write_weak" / f"fs_hot_temp_27_vdd_1.6_sample_{k}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"rail_drop_mv = 158.7\nwl_margin_mv = {value}\n")
+    assert mc.collect(tmp_path, "write_weak", 3) == {"fs_hot": [414.0, 380.0, 450.0]}
+
+
+def test_a_negative_temperature_stays_out_of_the_corner_name(tmp_path):
+    folder = tmp_path / "spec" / "write_weak" / "ss_cold_temp_-40_vdd_1.6_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("wl_margin_mv = 500\n")
+    assert mc.collect(tmp_path, "write_weak", 1) == {"ss_cold": [500.0]}

@@ -9,7 +9,7 @@ module rf_bist_coverage_tb;
   localparam int  Words        = 16;
   localparam int  Bits         = 16;
   localparam int  MarchOps     = 2 * 10 * Words;
-  localparam int  EdgeLimit    = 2 * (MarchOps + 3);
+  localparam int  EdgeLimit    = 2 * (2 * MarchOps + 6);
 
   // adjacent ordered pairs: bit i and i+1 of a word, and one bit of words w and w+1
   localparam int  Pairs        = 2 * (Words * (Bits - 1) + (Words - 1) * Bits);
@@ -19,17 +19,19 @@ module rf_bist_coverage_tb;
   localparam int  ExpectIdempotent = 4 * Pairs;
   localparam int  ExpectInversion  = 2 * Pairs;
   localparam int  ExpectTotal      = 6784;
+  localparam int  ExpectWeakWrite  = 2 * Words * Bits;
 
   logic        clk = 1'b0;
-  logic        rst_n, test_mode, start;
-  logic        we, re;
+  logic        rst_n, test_mode, start, weak_en;
+  logic        we, re, wk;
   logic [3:0]  wa, ra;
   logic [15:0] wd, rd;
-  logic        done, fail;
+  logic        done, fail, fail_pass;
   logic [3:0]  fail_addr;
 
-  // Icarus keeps no queue of structs, so the list holds the packed bits of each fault
+  // Icarus keeps no queue of structs, so the lists hold the packed bits of each fault
   logic [$bits(fault_t)-1:0] faults [$];
+  logic [$bits(fault_t)-1:0] weak_faults [$];
   int     selfcheck_failures = 0;
 
   rf_bist u_bist (
@@ -37,6 +39,7 @@ module rf_bist_coverage_tb;
     .rst_n     (rst_n),
     .test_mode (test_mode),
     .start     (start),
+    .weak_en   (weak_en),
     .sys_we    (1'b0),
     .sys_wa    (4'd0),
     .sys_wd    (16'h0000),
@@ -48,9 +51,11 @@ module rf_bist_coverage_tb;
     .wd        (wd),
     .re        (re),
     .ra        (ra),
+    .wk        (wk),
     .done      (done),
     .fail      (fail),
-    .fail_addr (fail_addr)
+    .fail_addr (fail_addr),
+    .fail_pass (fail_pass)
   );
 
   rf_fault_wrapper u_macro (
@@ -58,6 +63,7 @@ module rf_bist_coverage_tb;
     .we  (we),
     .wa  (wa),
     .wd  (wd),
+    .wk  (wk),
     .re  (re),
     .ra  (ra),
     .rd  (rd)
@@ -76,6 +82,10 @@ module rf_bist_coverage_tb;
 
   function automatic fault_t fault_at(input int index);
     return fault_t'(faults[index]);
+  endfunction
+
+  function automatic fault_t weak_fault_at(input int index);
+    return fault_t'(weak_faults[index]);
   endfunction
 
   task automatic add_pair(input int word, input int bit_index, input int victim_word,
@@ -108,6 +118,12 @@ module rf_bist_coverage_tb;
         add_pair(word, bit_index, word + 1, bit_index);
         add_pair(word + 1, bit_index, word, bit_index);
       end
+
+    for (int word = 0; word < Words; word++)
+      for (int bit_index = 0; bit_index < Bits; bit_index++) begin
+        weak_faults.push_back(single_fault(FaultWeakFall, word, bit_index));
+        weak_faults.push_back(single_fault(FaultWeakRise, word, bit_index));
+      end
   endtask
 
   // class sizes, adjacency and duplicates
@@ -115,7 +131,7 @@ module rf_bist_coverage_tb;
 
   task automatic check_faults();
     int count [NumClasses];
-    int duplicates, far_pairs, distance;
+    int duplicates, far_pairs, distance, not_weak;
 
     foreach (count[class_index])
       count[class_index] = 0;
@@ -127,8 +143,8 @@ module rf_bist_coverage_tb;
       fault_class_e class_index;
       fault       = fault_at(index);
       class_index = fault_class(fault.kind);
-      if (class_index == ClassNone) begin
-        selfcheck(1'b0, $sformatf("fault %0d has no class", index));
+      if (int'(class_index) >= NumClasses) begin
+        selfcheck(1'b0, $sformatf("fault %0d has no March C- class", index));
       end else begin
         count[class_index]++;
       end
@@ -159,8 +175,22 @@ module rf_bist_coverage_tb;
                         ExpectInversion));
     selfcheck(faults.size() == ExpectTotal,
               $sformatf("%0d faults, expected %0d", faults.size(), ExpectTotal));
-    selfcheck(duplicates == 0, $sformatf("%0d duplicate faults", duplicates));
     selfcheck(far_pairs == 0, $sformatf("%0d coupling faults between cells that are not adjacent", far_pairs));
+
+    not_weak = 0;
+    foreach (weak_faults[index]) begin
+      fault_t fault;
+      fault = weak_fault_at(index);
+      if (fault_class(fault.kind) != ClassWeakWrite)
+        not_weak++;
+      if (seen[weak_faults[index]] === 1'b1)
+        duplicates++;
+      seen[weak_faults[index]] = 1'b1;
+    end
+    selfcheck(weak_faults.size() == ExpectWeakWrite,
+              $sformatf("%0d weak-write faults, expected %0d", weak_faults.size(), ExpectWeakWrite));
+    selfcheck(not_weak == 0, $sformatf("%0d faults in the weak-write list are of another class", not_weak));
+    selfcheck(duplicates == 0, $sformatf("%0d duplicate faults", duplicates));
   endtask
 
   // One run
@@ -171,8 +201,9 @@ module rf_bist_coverage_tb;
   endtask
 
   // From power-up and reset, with test_mode held high. The run stops at the first failure,
-  // because only the first failing address is recorded.
-  task automatic run_fault(input fault_t fault, output logic detected, output logic [3:0] address,
+  // because only the first failing address and its pass are recorded.
+  task automatic run_fault(input fault_t fault, input logic weak_run, output logic detected,
+                           output logic [3:0] address, output logic weak_pass,
                            output logic finished);
     u_macro.power_up();
     u_macro.inject(fault);
@@ -181,21 +212,25 @@ module rf_bist_coverage_tb;
     rst_n = 1'b1;
     next_cycle();
 
-    // start is taken at a rising edge
-    start = 1'b1;
+    // start and weak_en are taken at a rising edge
+    start   = 1'b1;
+    weak_en = weak_run;
     next_cycle();
-    start = 1'b0;
+    start   = 1'b0;
+    weak_en = 1'b0;
 
-    detected = 1'b0;
-    finished = 1'b0;
-    address  = 4'd0;
+    detected  = 1'b0;
+    finished  = 1'b0;
+    address   = 4'd0;
+    weak_pass = 1'b0;
     for (int edge_count = 1; edge_count < EdgeLimit; edge_count++) begin
       @(negedge clk);
       #1;
       if (fail === 1'b1) begin
-        detected = 1'b1;
-        address  = fail_addr;
-        finished = 1'b1;
+        detected  = 1'b1;
+        address   = fail_addr;
+        weak_pass = fail_pass;
+        finished  = 1'b1;
         break;
       end
       if (done === 1'b1) begin
@@ -215,60 +250,102 @@ module rf_bist_coverage_tb;
 
   // Coverage run
 
+  // The tester runs with weak_en high, so every fault runs that way too. A March C- fault counts
+  // as found only in the normal pass, because the weak-write pass is optional on the tester.
   initial begin
     fault_t     fault;
-    logic       detected, finished;
+    logic       detected, finished, weak_pass;
     logic [3:0] address;
     int         faults_in [NumClasses];
     int         missed_in [NumClasses];
     int         total_missed, address_errors, unfinished;
+    int         weak_normal_fails, weak_missed;
     int         results;
     fault_class_e class_index;
 
     rst_n     = 1'b0;
     test_mode = 1'b1;
     start     = 1'b0;
+    weak_en   = 1'b0;
     next_cycle();
 
     build_faults();
     check_faults();
 
-    // the fault-free run must pass, and a known fault must fail at its word
-    run_fault('0, detected, address, finished);
+    // fault-free runs must pass, and known faults must fail at their word in their pass
+    run_fault('0, 1'b0, detected, address, weak_pass, finished);
     selfcheck(finished && !detected && done === 1'b1, "the fault-free run did not pass");
-    run_fault(single_fault(FaultStuckAt1, 5, 3), detected, address, finished);
-    selfcheck(detected && address == 4'd5,
-              $sformatf("sa1 w5.b3: fail %b fail_addr %0d, expected 1 and 5", detected, address));
+    run_fault('0, 1'b1, detected, address, weak_pass, finished);
+    selfcheck(finished && !detected && done === 1'b1,
+              "the fault-free run with the weak-write pass did not pass");
+    run_fault(single_fault(FaultStuckAt1, 5, 3), 1'b1, detected, address, weak_pass, finished);
+    selfcheck(detected && address == 4'd5 && !weak_pass,
+              $sformatf("sa1 w5.b3: fail %b fail_addr %0d fail_pass %b, expected 1, 5 and 0",
+                        detected, address, weak_pass));
+    run_fault(single_fault(FaultWeakRise, 9, 12), 1'b0, detected, address, weak_pass, finished);
+    selfcheck(finished && !detected, "weak_rise w9.b12 failed a run without the weak-write pass");
+    run_fault(single_fault(FaultWeakRise, 9, 12), 1'b1, detected, address, weak_pass, finished);
+    selfcheck(detected && address == 4'd9 && weak_pass,
+              $sformatf("weak_rise w9.b12: fail %b fail_addr %0d fail_pass %b, expected 1, 9 and 1",
+                        detected, address, weak_pass));
 
     foreach (faults_in[index]) begin
       faults_in[index] = 0;
       missed_in[index] = 0;
     end
-    total_missed   = 0;
-    address_errors = 0;
-    unfinished     = 0;
+    total_missed      = 0;
+    address_errors    = 0;
+    unfinished        = 0;
+    weak_normal_fails = 0;
+    weak_missed       = 0;
     results = $fopen("fault_results.txt", "w");
     if (results == 0)
       $fatal(1, "rf_bist_coverage_tb: can't write fault_results.txt");
 
     foreach (faults[index]) begin
       fault = fault_at(index);
-      run_fault(fault, detected, address, finished);
+      run_fault(fault, 1'b1, detected, address, weak_pass, finished);
       class_index = fault_class(fault.kind);
       faults_in[class_index]++;
       if (!finished)
         unfinished++;
-      if (detected) begin
+      if (detected && !weak_pass) begin
         $fdisplay(results, "%s detected fail_addr %0d", fault_name(fault), address);
         if (address != faulty_word(fault)) begin
           address_errors++;
           $display("selfcheck failed: %s gave fail_addr %0d", fault_name(fault), address);
         end
       end else begin
-        $fdisplay(results, "%s missed", fault_name(fault));
+        if (detected)
+          $fdisplay(results, "%s missed, found in the weak-write pass at fail_addr %0d",
+                    fault_name(fault), address);
+        else
+          $fdisplay(results, "%s missed", fault_name(fault));
         $display("missed: %s", fault_name(fault));
         missed_in[class_index]++;
         total_missed++;
+      end
+    end
+
+    // A weak-write fault that fails the normal pass would cost yield, and it is a miss too,
+    // because only the first failure is reported.
+    foreach (weak_faults[index]) begin
+      fault = weak_fault_at(index);
+      run_fault(fault, 1'b1, detected, address, weak_pass, finished);
+      if (!finished)
+        unfinished++;
+      if (detected && !weak_pass)
+        weak_normal_fails++;
+      if (detected && weak_pass && address == fault.word) begin
+        $fdisplay(results, "%s detected fail_addr %0d fail_pass 1", fault_name(fault), address);
+      end else begin
+        if (detected)
+          $fdisplay(results, "%s missed, fail_addr %0d fail_pass %b", fault_name(fault), address,
+                    weak_pass);
+        else
+          $fdisplay(results, "%s missed", fault_name(fault));
+        $display("missed: %s", fault_name(fault));
+        weak_missed++;
       end
     end
     $fclose(results);
@@ -282,6 +359,9 @@ module rf_bist_coverage_tb;
     $display("coverage.missed = %0d", total_missed);
     $display("coverage.coverage_pct = %0.4f",
              100.0 * (faults.size() - total_missed) / faults.size());
+    $display("coverage.weak_write_faults = %0d", weak_faults.size());
+    $display("coverage.weak_write_normal_fails = %0d", weak_normal_fails);
+    $display("coverage.weak_write_missed = %0d", weak_missed);
     $display("coverage.address_errors = %0d", address_errors);
     $display("coverage.unfinished = %0d", unfinished);
     $display("coverage.selfcheck_failures = %0d", selfcheck_failures);

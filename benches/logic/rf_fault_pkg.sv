@@ -12,7 +12,9 @@ package rf_fault_pkg;
     FaultIdemFall0,
     FaultIdemFall1,
     FaultInvRise,     // aggressor rises, victim inverts
-    FaultInvFall
+    FaultInvFall,
+    FaultWeakFall,    // with wk high the cell can't be written from 1 to 0
+    FaultWeakRise
   } fault_kind_e;
 
   // for single-cell faults the victim fields are unused
@@ -29,9 +31,11 @@ package rf_fault_pkg;
     ClassTransition,
     ClassIdempotent,
     ClassInversion,
+    ClassWeakWrite,
     ClassNone
   } fault_class_e;
 
+  // the classes that the normal pass must find; weak-write faults are counted apart
   localparam int NumClasses = 4;
 
   function automatic fault_class_e fault_class(input fault_kind_e kind);
@@ -40,6 +44,7 @@ package rf_fault_pkg;
       FaultNoRise, FaultNoFall:                                     return ClassTransition;
       FaultIdemRise0, FaultIdemRise1, FaultIdemFall0, FaultIdemFall1: return ClassIdempotent;
       FaultInvRise, FaultInvFall:                                   return ClassInversion;
+      FaultWeakFall, FaultWeakRise:                                 return ClassWeakWrite;
       default:                                                      return ClassNone;
     endcase
   endfunction
@@ -50,6 +55,7 @@ package rf_fault_pkg;
       ClassTransition: return "transition";
       ClassIdempotent: return "idempotent";
       ClassInversion:  return "inversion";
+      ClassWeakWrite:  return "weak_write";
       default:         return "none";
     endcase
   endfunction
@@ -66,6 +72,8 @@ package rf_fault_pkg;
       FaultIdemFall1: return "cfid_fall_1";
       FaultInvRise:   return "cfin_rise";
       FaultInvFall:   return "cfin_fall";
+      FaultWeakFall:  return "weak_fall";
+      FaultWeakRise:  return "weak_rise";
       default:        return "none";
     endcase
   endfunction

@@ -8,6 +8,7 @@ module rf_fault_wrapper
   input  logic        we,
   input  logic [3:0]  wa,
   input  logic [15:0] wd,
+  input  logic        wk,
   input  logic        re,
   input  logic [3:0]  ra,
   output logic [15:0] rd
@@ -27,6 +28,7 @@ module rf_fault_wrapper
     .we  (we),
     .wa  (wa),
     .wd  (wd),
+    .wk  (wk),
     .re  (re),
     .ra  (ra),
     .rd  (rd)
@@ -37,10 +39,24 @@ module rf_fault_wrapper
     fault_q = '0;
     for (int word = 0; word < 16; word++)
       u_model.mem[word] = 'x;
+    clear_weak();
   endtask
 
+  task automatic clear_weak();
+    for (int word = 0; word < 16; word++) begin
+      u_model.weak_fall[word] = '0;
+      u_model.weak_rise[word] = '0;
+    end
+  endtask
+
+  // A weak cell lives in the model itself, which keeps its old value on a write with wk high.
   task automatic inject(input fault_t fault);
     fault_q = fault;
+    clear_weak();
+    if (fault.kind == FaultWeakFall)
+      u_model.weak_fall[fault.word][fault.bit_index] = 1'b1;
+    else if (fault.kind == FaultWeakRise)
+      u_model.weak_rise[fault.word][fault.bit_index] = 1'b1;
     apply_stuck();
   endtask
 

@@ -13,7 +13,7 @@ vra2 ra_q2 0 {vdd}
 vra3 ra_q3 0 0
 xrdec ra_q0 ra_q1 ra_q2 ra_q3 wl_en_r
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ vdd 0 rf_dec4x16
++ vdd vdd 0 rf_dec4x16
 
 * each read word line carries 16 read-stack gates, the wire across 15 columns and its own column's 6.4 um
 .subckt row rwl vss

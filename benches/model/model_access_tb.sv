@@ -28,7 +28,7 @@ module model_access_tb #(
     .T_CLK_WLEN_NS(T_CLK_WLEN_NS), .T_WLEN_RWL_NS(T_WLEN_RWL_NS), .T_WLEN_RWLR_NS(T_WLEN_RWLR_NS),
     .C_RBL_FF(C_RBL_FF), .DV_TRIP_MV(DV_TRIP_MV), .I_STACK_UA(I_STACK_UA), .I_KEEPER_UA(I_KEEPER_UA),
     .T_SENSE_NS(T_SENSE_NS), .T_RDONE_LATEN_NS(T_RDONE_LATEN_NS), .T_LATEN_RD_NS(T_LATEN_RD_NS)
-  ) dut (.*);
+  ) dut (.wk(1'b0), .*);
 
   always #(PERIOD_NS / 2) clk = ~clk;
 

@@ -20,12 +20,13 @@ The datasheet, with ports, timing, curves, the test mode and the model, is
 ## Block diagram
 
 ```
- test_mode, start ─► rf_bist: March C- engine and input multiplexer ─► done, fail, fail_addr[3:0]
- sys_* ports ──────►    │ we, wa, wd, re, ra                ▲ rd
+ test_mode, start, weak_en ─► rf_bist: March C- engine and input multiplexer ─► done, fail, fail_addr, fail_pass
+ sys_* ports ──────►    │ we, wa, wd, re, ra, wk            ▲ rd
                         ▼                                   │
  clk ─────────► rf_ctrl ──► rclk, rclk_b, wl_en_w, wl_en_r, pre_b, lat_en, rwlr
                   ▲ rdone ◄── rf_replica: 16 rf_repcell and the column's sense, on rwlr
  we, wa[3:0] ─► rf_dlat x5 ──► write decoder (rf_predec x2, rf_wldrv x16) ─► wwl[15:0]
+ wk ─────────► rf_vwl ──► vwl, the write word-line drivers' rail
  re, ra[3:0] ─► rf_dlat x5 ──► read decoder  (rf_predec x2, rf_wldrv x16) ─► rwl[15:0]
  wd[15:0] ───► rf_dlat x16 ─► rf_wdrv x16 ─► wbl, wblb ─┐
                                                          ▼
@@ -67,8 +68,8 @@ judged at -40, 27 and 125 C at every corner.
 | Logic bench of the engine, failed checks | 0 | 0 | | Icarus |
 | Reset test, unknown outputs | 0 | 0 | | Icarus |
 | Engine's flow: routing and antenna violations | 0 | 0 | | OpenROAD |
-| Engine's flow: worst setup slack, slow / fast, 5% derate | at least 0 | 0.905 / 3.897 ns | | OpenROAD |
-| Engine's flow: worst hold slack, slow / fast, 5% derate | at least 0 | 0.633 / 0.194 ns | | OpenROAD |
+| Engine's flow: worst setup slack, slow / fast, 5% derate | at least 0 | 2.095 / 4.125 ns | | OpenROAD |
+| Engine's flow: worst hold slack, slow / fast, 5% derate | at least 0 | 0.666 / 0.207 ns | | OpenROAD |
 | Engine's flow: derate applied early and late | at least 5% | 5% | | OpenROAD |
 | Standby current (stretch) | at most 5 uA | 0.74 uA | ff_hot | extracted |
 | Extracted access against the frozen reference (stretch) | at most 3.5% | 1.8% | tt | extracted |
@@ -85,8 +86,15 @@ judged at -40, 27 and 125 C at every corner.
 | Access run, reads that end wrong, change more than once, or dip in a 1 after 1 | 0 | 0 | every corner and temperature | extracted |
 | Power run, wrong bits over all 16 addresses | 0 | 0 | tt | extracted |
 | Standby run, weak cells and wrong bits | 0 | 0 | ff_hot | extracted |
+| Weak-write pass: write word line below vdd, at 1.6 and 1.95 V | 150 to 200 mV | 158.2 to 194.1 mV | every corner | schematic |
+| Weak-write screen: failing defect in the pass at 27 C over that in normal mode at -40 or 125 C | at most 1 | 0.769 | ff_hot | schematic |
+| Word-line write margin in the weak-write pass at 1.6 V, 27 C, mean of 30 samples | at least 100 mV | 414 mV | fs_hot | schematic |
+| Weak-write pass write margin, sigma (stretch) | at most 50 mV | 28.6 mV | fs_hot | schematic |
+| Weak-write pass write margin, worst mean less 4 sigma | at least 100 mV | 300 mV | | schematic |
+| Weak-write faults that the weak-write pass misses, of 512 | 0 | 0 | | model |
+| Weak-write faults that fail the normal pass, of 512 | 0 | 0 | | model |
 
-The last thirteen rows are the project's own, in `signoff/regfile.toml`. The write margin is
+The last twenty rows are the project's own, in `signoff/regfile.toml`. The write margin is
 the smaller of the two write directions of each sample. The read-timing rows come from
 `benches/timing.sp`: a 1 read after a 0 with every device on its mismatch draw, where the
 figure is how far the main column's `rbl` sits below its sense trip (a DC sweep of an identical
@@ -202,15 +210,69 @@ stack from 0.63 to 1.05 um and narrowing the precharge pair to 0.9 um and the wr
 0.84 um, and ended at 8.6%. That wider stack was one of the loads that put the power row out of
 reach, which is why the bound now comes from the budget.
 
+### Weak-write pass
+
+A resistive defect in a cell's write path (a poor contact or via in series with a write access
+device) lowers the write margin as the die warms, so a March C- at 1.6 V and room temperature
+passes a cell that fails to write at 125 C in the field. The engine therefore runs a second
+pass with the write word lines about 0.1 vdd below vdd, where such a cell fails at 27 C.
+
+We lower the rail on chip, from a test input. `rf_vwl` feeds the 16 write word-line drivers:
+in normal use a 32 um pfet holds its output `vwl` at vdd, and with `wk` high that switch is off
+and a string of ten equal poly resistors, enabled by an nfet footer, holds `vwl` at 0.9 vdd.
+The engine drives `wk`, so one start runs both passes, and the tester only sets `weak_en` and
+reads `fail_pass`. The drop is a ratio of matched units, so it needs no reference and follows
+vdd (158 to 159 mV at 1.6 V and 193 to 194 mV at 1.95 V at every corner, from a transient of a
+written row), and the string draws 30 to 38 uA only while the pass runs. A supply pin lowered
+by the tester would have cost a pin and a tester channel, and the tester would have to stop
+the engine between the passes. A word line draws no DC current, so the divider's 4.5 kOhm
+source only slows the word line's rise in the pass (1.0 to 2.5 ns to 0.8 vdd).
+
+The screen bench (`scripts/screen_bench.py`) puts a resistance at the bitline end of one write
+access device of one cell, on each side in turn, in one write cycle of the macro's write path
+(clock, control, input latch, decoder and word-line driver on `rf_vwl`, write driver, a column
+of 16 cells), and bisects to 1 kOhm the resistance at which the write fails, at 1.6 V: in
+normal mode at -40 and 125 C and in the weak-write pass at 27 C.
+
+| Corner (process) | Normal, -40 C (kOhm) | Normal, 125 C (kOhm) | Weak-write pass, 27 C (kOhm) | Ratio |
+|---|---|---|---|---|
+| tt | 93.8 / 98.6 | 62.5 / 62.5 | 45.9 / 46.9 | 0.750 |
+| ss_cold | 139.6 / 143.6 | 83.0 / 83.0 | 58.6 / 58.6 | 0.706 |
+| ff_hot | 70.3 / 73.2 | 50.8 / 50.8 | 39.1 / 39.1 | 0.769 |
+| sf_cold | 89.8 / 102.5 | 85.9 / 87.9 | 57.6 / 57.6 | 0.670 |
+| fs_hot | 69.3 / 69.3 | 41.0 / 41.0 | 27.3 / 27.3 | 0.667 |
+
+Each cell gives the failing resistance on the q side and the qb side, and the ratio is the
+larger over both sides of the weak-pass figure over the smaller normal-mode one (row
+`screen_ratio`, at most 1). Every defect that stops a write in the field, hot or cold, stops it
+in the weak-write pass at 27 C, with 23 to 33% to spare. On a fast-NMOS, slow-PMOS die, for
+example, a normal write fails at 125 C from 41.0 kOhm and at -40 C only from 69.3 kOhm, and
+the weak-write pass at 27 C fails it from 27.3 kOhm. The bisection stops within 1 kOhm, which
+moves a ratio by less than 0.05. Figures from
+`signoff sim signoff/regfile.toml screen --corner tt,ss_cold,ff_hot,sf_cold,fs_hot`.
+
+A cell with no defect must still write in the weak-write pass, so the write bench runs against
+the rail of `rf_vwl` at 1.6 V, 27 C (`benches/write_weak.sp`). With 30 fixed-seed mismatch
+samples at each process, the lowest mean is 414 mV at fs and the largest sigma 28.6 mV, so
+mean less 4 sigma is 300 mV against the 100 mV goal. A 1000-sample run at fs (`make mc-weak`)
+gave a mean of 419.2 mV, a sigma of 25.5 mV, mean less 4 sigma 317.1 mV and a lowest sample of
+330.0 mV, 3.49 sigma below the mean (a Gaussian's lowest of 1000 falls near 3.23 sigma); its
+histogram is `doc/weak_write_margin.png`. The engine's side is checked on the model: 512
+weak-cell faults (every bit, each direction) all pass the normal pass and all fail the
+weak-write pass with `fail_pass` high and the right address.
+
 ### Planted faults
 
-Four planted faults are patches in `tests/faults/` that signoff applies to a copy of the
+Five planted faults are patches in `tests/faults/` that signoff applies to a copy of the
 project. In `signoff/column.toml` the read stack's lower gate on qb, once in the cell's
 schematic and once in its layout, must be caught by LVS. In `signoff/regfile.toml` the
 `lat_en` driver's pull-up sized for one latch (1 um instead of 3 um) must fail read_access (it
 moves the model's rdone-to-`lat_en` parameter at ss_cold from 0.74 to 1.16 ns, and the access
-time at ss_cold, -40 C to 5.12 ns), and the engine's second background left at 0x0000 must fail
-bist_coverage (it misses the 960 coupling faults inside a word that the 0x5555 background finds).
+time at ss_cold, -40 C to 5.12 ns), the engine's second background left at 0x0000 must fail
+bist_coverage (it misses the 960 coupling faults inside a word that the 0x5555 background finds),
+and the rail switch of `rf_vwl` with its gate on vss, so that the weak-write pass keeps the full
+word-line level, must fail screen_ratio (a copy with the patch gave 1.33 at fs_hot: the weak
+pass then fails the write only from 53.7 kOhm, against 41.0 kOhm in normal mode at 125 C).
 
 ## Sign-off
 
@@ -238,7 +300,8 @@ make test       # tests, netlists, layout and the whole sign-off (what CI runs)
 `make layout` draws the column and the replica into build/layout. `make model CORNER=sf_cold`,
 `make logic`, `make coverage` and `make flow` run the model's bench, the engine's logic bench,
 its coverage run and its flow alone. Longer runs are make targets outside CI: `make mc` (the
-1000-sample mismatch runs of the cell margins and of the read timing), `make sizing` (the
+1000-sample mismatch runs of the cell margins, of the weak-write margin and of the read timing,
+also apart as `make mc-cells`, `make mc-weak` and `make mc-timing`), `make sizing` (the
 sizing loop, which rewrites the group table, the schematics and `sizing/loop_record.csv`) and
 `make plots` (the datasheet's curves; it runs a power bench of about 11 minutes). `make freeze`
 writes the schematic access time at typical into `sizing/reference.toml`; it runs only before
