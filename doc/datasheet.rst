@@ -608,8 +608,8 @@ at fs (``make mc-weak``) gave a mean of 419.2 mV, a sigma of 25.5 mV and a lowes
 .. figure:: weak_write_margin.png
 
    Word-line write margin in the weak-write pass at 1.6 V, 27 C over 1000 fixed-seed mismatch
-   samples at fs, where the CI run finds it lowest (``make mc-weak`` on the working tree of the
-   weak-write change, plotted by the ``make plots`` step ``plot_datasheet.py write-margin
+   samples at fs, where the CI run finds it lowest (``make mc-weak`` on the design of commit
+   2594335, plotted by the ``make plots`` step ``plot_datasheet.py write-margin
    --bench write_weak``).
 
 A read cycle of the engine holds ``we`` low and a write cycle holds ``re`` low, so no cycle reads

@@ -306,5 +306,5 @@ against 6.7 and 44.9 uW before; the decoder group did not move). A one-row deck 
 extra at 6.9 fJ a write against a direct vdd connection, falling to 1.3 fJ with a 32 um switch
 and 0.7 fJ with 64 um. The switch is now 32 um, and the power bench at tt gives 249.2 uW again
 (cells 6.6 uW, write drivers 44.9 uW), the same as before the rail was added
-(``signoff sim signoff/regfile.toml power --corner tt``, both runs on the working tree of this
-change).
+(``signoff sim signoff/regfile.toml power --corner tt``, the first run on a working tree with
+the 8 um switch, the second on the design of commit 2594335).

@@ -249,12 +249,13 @@ in the weak-write pass at 27 C, with 23 to 33% to spare. On a fast-NMOS, slow-PM
 example, a normal write fails at 125 C from 41.0 kOhm and at -40 C only from 69.3 kOhm, and
 the weak-write pass at 27 C fails it from 27.3 kOhm. The bisection stops within 1 kOhm, which
 moves a ratio by less than 0.05. Figures from
-`signoff sim signoff/regfile.toml screen --corner tt,ss_cold,ff_hot,sf_cold,fs_hot`.
+`signoff sim signoff/regfile.toml screen --corner tt,ss_cold,ff_hot,sf_cold,fs_hot` on the
+design of commit 2594335.
 
 A cell with no defect must still write in the weak-write pass, so the write bench runs against
 the rail of `rf_vwl` at 1.6 V, 27 C (`benches/write_weak.sp`). With 30 fixed-seed mismatch
 samples at each process, the lowest mean is 414 mV at fs and the largest sigma 28.6 mV, so
-mean less 4 sigma is 300 mV against the 100 mV goal. A 1000-sample run at fs (`make mc-weak`)
+mean less 4 sigma is 300 mV against the 100 mV goal. A 1000-sample run at fs (`make mc-weak` on commit 2594335)
 gave a mean of 419.2 mV, a sigma of 25.5 mV, mean less 4 sigma 317.1 mV and a lowest sample of
 330.0 mV, 3.49 sigma below the mean (a Gaussian's lowest of 1000 falls near 3.23 sigma); its
 histogram is `doc/weak_write_margin.png`. The engine's side is checked on the model: 512
