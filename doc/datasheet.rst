@@ -11,7 +11,8 @@ at 1.6 V. A real-number SystemVerilog model stands in for the macro in system si
 Every figure below says where it comes from: the transistor schematic, the extracted drawn
 column and replica inside the schematic periphery, or the model. Unless a row names another run,
 the figures come from ``make signoff`` (``signoff run`` on ``signoff/column.toml`` and
-``signoff/regfile.toml``) on commit 966167d, the run of the README's results.
+``signoff/regfile.toml``) on commit 966167d, and the rows that the weak-write pass added or
+moved from the fresh-clone CI run of commit 725088d, the run of the README's results.
 
 Features
 --------
@@ -25,7 +26,7 @@ Features
 - 249.2 uW with both ports active at 50 MHz on random data, at 1.8 V, 27 C.
 - Static decoders and word-line drivers, gated by the port enables, so a cycle with ``we`` low
   writes nothing and a cycle with ``re`` low leaves ``rd`` unchanged.
-- Standby current of 0.74 uA at 1.95 V, 125 C, fast corner, with clk stopped low.
+- Standby current of 0.76 uA at 1.95 V, 125 C, fast corner, with clk stopped low.
 - March C- engine with two data backgrounds (0x0000 and 0x5555) and its own input
   multiplexer, 100% coverage of the 6784 injected faults on the model.
 - Weak-write test pass: the engine runs March C- a second time with the write word lines at
@@ -295,7 +296,7 @@ Electrical characteristics
      - extracted
    * - Standby current, clk stopped low
      - at most 5 uA (stretch)
-     - 0.74 uA
+     - 0.76 uA
      - ff_hot
      - extracted
    * - Extracted access against the frozen schematic reference
@@ -325,17 +326,17 @@ Electrical characteristics
      - schematic
    * - Read timing: rbl below the sense trip when the latch opens, mean of 30 samples
      - at least 100 mV
-     - 617 mV
+     - 626 mV
      - sf_cold
      - extracted
    * - Read timing, sigma of 30 samples
      - at most 50 mV (stretch)
-     - 33.4 mV
-     - fs_hot
+     - 36.0 mV
+     - ss_cold
      - extracted
    * - Read timing, worst mean less 4 sigma
      - at least 100 mV
-     - 483 mV
+     - 481 mV
      -
      - extracted
    * - Precharge restart after the read word line is off
@@ -505,7 +506,8 @@ entry of the activity list, and ``--measured`` adds the figures of a power run f
 ``run.log``. It stops on any net of the macro that the activity list does not cover and on any
 entry that no longer matches a net, so the list must follow the circuit.
 
-Of the 0.74 uA standby current at ff_hot the cells draw 0.43 uA and the periphery 0.31 uA.
+Of the 0.76 uA standby current at ff_hot the cells draw 0.43 uA and the periphery 0.33 uA
+(CI run of commit 725088d; the weak-write rail's footer adds about 0.02 uA).
 
 Curves
 ------

@@ -214,9 +214,14 @@ def expand(lines, prefix, ports, context, library, circuit):
             raise BudgetError(f"{name}: element kind {kind!r} is not handled")
 
 
+def is_resistor(model):
+    return "__res_" in model
+
+
 def device(name, model, nodes, assignments, context):
-    if "fet" not in model or len(nodes) != 4:
-        raise BudgetError(f"{name}: {model} is neither a subcircuit nor a four-terminal transistor")
+    if not (("fet" in model and len(nodes) == 4) or (is_resistor(model) and len(nodes) == 3)):
+        raise BudgetError(f"{name}: {model} is neither a subcircuit, a four-terminal transistor "
+                          "nor a kit resistor")
     values = evaluate_all(assignments, context)
     return Device(name, model, tuple(nodes), tuple(sorted(values.items())))
 
@@ -252,7 +257,11 @@ def ramp_lines(index, shape):
              f"{3 * RAMP_NS + 0.2:g}n 0)"]
     for count, (model, on_net, params) in enumerate(shapes):
         off = "vdd_rail" if "pfet" in model else "0"
-        nodes = " ".join(node if here else off for here in on_net)
+        if is_resistor(model):
+            # both ends on the ramp, so only the body's capacitance to its well charges
+            nodes = f"{node} {node} {node if on_net[2] else '0'}"
+        else:
+            nodes = " ".join(node if here else off for here in on_net)
         values = " ".join(f"{key}={value:.6g}" for key, value in params)
         lines.append(f"x{index}_{count} {nodes} {model} {values}")
     if capacitance_zf:

@@ -58,6 +58,16 @@ def test_unknown_element_fails(tmp_path):
         circuit(tmp_path, NETLIST.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__res_generic_po"))
 
 
+def test_kit_resistor_is_read_and_ramped_with_both_ends_on_the_net(tmp_path):
+    text = NETLIST.replace("c1 y vss", "XR1 y tap vss sky130_fd_pr__res_high_po_0p35 L=4 mult=1\nc1 y vss")
+    flat = circuit(tmp_path, text)
+    resistor = next(item for item in flat.devices if item.name == "xdut.x1.xr1")
+    assert resistor.nodes == ("xdut.mid", "xdut.x1.tap", "0")
+    shape = pb.signature("xdut.x1.tap", [resistor], [])
+    lines = pb.ramp_lines(3, shape)
+    assert any(line.startswith("x3_0 n3 n3 0 sky130_fd_pr__res_high_po_0p35") for line in lines)
+
+
 # charge and power
 
 def test_charge_sign_and_scale():

@@ -43,8 +43,8 @@ column, the replica and the array are typed out by `scripts/gen_array.py`. The e
 
 ## Results
 
-Figures are from `make signoff` on commit 966167d (2026-12-26, 8 cores, 1165 s): column and
-regfile both ended SIGNOFF PASS. Rows marked extracted simulate the extraction of the drawn
+Figures are from the sign-off inside the fresh-clone CI run of commit 725088d (2026-12-26,
+8 cores, 1596 s for the whole CI): column and regfile both ended SIGNOFF PASS. Rows marked extracted simulate the extraction of the drawn
 column and replica inside the schematic periphery (signoff labels such a mixed netlist "met on
 the schematic" and lists the undrawn blocks in its notes; the run folders' `cells.spice` hold
 both extractions). Corners are tt (1.8 V, 27 C), ss_cold (1.6 V, -40 C), ff_hot (1.95 V,
@@ -71,11 +71,11 @@ judged at -40, 27 and 125 C at every corner.
 | Engine's flow: worst setup slack, slow / fast, 5% derate | at least 0 | 2.095 / 4.125 ns | | OpenROAD |
 | Engine's flow: worst hold slack, slow / fast, 5% derate | at least 0 | 0.666 / 0.207 ns | | OpenROAD |
 | Engine's flow: derate applied early and late | at least 5% | 5% | | OpenROAD |
-| Standby current (stretch) | at most 5 uA | 0.74 uA | ff_hot | extracted |
+| Standby current (stretch) | at most 5 uA | 0.76 uA | ff_hot | extracted |
 | Extracted access against the frozen reference (stretch) | at most 3.5% | 1.8% | tt | extracted |
-| Read timing: rbl below the sense trip when the latch opens, mean of 30 samples | at least 100 mV | 617 mV | sf_cold | extracted |
-| Read timing, sigma (stretch) | at most 50 mV | 33.4 mV | fs_hot | extracted |
-| Read timing, worst mean less 4 sigma | at least 100 mV | 483 mV | | extracted |
+| Read timing: rbl below the sense trip when the latch opens, mean of 30 samples | at least 100 mV | 626 mV | sf_cold | extracted |
+| Read timing, sigma (stretch) | at most 50 mV | 36.0 mV | ss_cold | extracted |
+| Read timing, worst mean less 4 sigma | at least 100 mV | 481 mV | | extracted |
 | Read-timing run, wrong reads in 90 mismatch samples | 0 | 0 | ss_cold, sf_cold, fs_hot | extracted |
 | Input setup at the pins | at most 0.3 ns | 0.08 ns | ss_cold | schematic |
 | Input hold at the pins | at most 0.6 ns | 0.27 ns | fs_hot | schematic |
@@ -86,7 +86,7 @@ judged at -40, 27 and 125 C at every corner.
 | Access run, reads that end wrong, change more than once, or dip in a 1 after 1 | 0 | 0 | every corner and temperature | extracted |
 | Power run, wrong bits over all 16 addresses | 0 | 0 | tt | extracted |
 | Standby run, weak cells and wrong bits | 0 | 0 | ff_hot | extracted |
-| Weak-write pass: write word line below vdd, at 1.6 and 1.95 V | 150 to 200 mV | 158.2 to 194.1 mV | every corner | schematic |
+| Weak-write pass: write word line below vdd, at 1.6 and 1.95 V | 150 to 200 mV | 157.7 to 194.1 mV | every corner | schematic |
 | Weak-write screen: failing defect in the pass at 27 C over that in normal mode at -40 or 125 C | at most 1 | 0.769 | ff_hot | schematic |
 | Word-line write margin in the weak-write pass at 1.6 V, 27 C, mean of 30 samples | at least 100 mV | 414 mV | fs_hot | schematic |
 | Weak-write pass write margin, sigma (stretch) | at most 50 mV | 28.6 mV | fs_hot | schematic |
@@ -99,7 +99,10 @@ the smaller of the two write directions of each sample. The read-timing rows com
 `benches/timing.sp`: a 1 read after a 0 with every device on its mismatch draw, where the
 figure is how far the main column's `rbl` sits below its sense trip (a DC sweep of an identical
 sense stage) at the instant `lat_en` rises through half supply. The latch opens before it
-closes, so this is the smaller of the two margins. The mismatch rows use fixed seeds.
+closes, so this is the smaller of the two margins. The mismatch rows use fixed seeds. The
+read-timing figures moved from 617, 33.4 and 483 mV (commit 966167d) when `rf_vwl` joined the
+read-path bench, whose devices draw their mismatch from the same seeded sequence: two samples at
+ss_cold run with and without `rf_vwl` gave other sense trips for the same seeds.
 
 The power row is met, with 0.8 uW to spare. The plan's second budget aimed at 235 uW, which
 was not reached. The input latches saved about 21 uW in the registers, but their two clock
@@ -222,8 +225,8 @@ in normal use a 32 um pfet holds its output `vwl` at vdd, and with `wk` high tha
 and a string of ten equal poly resistors, enabled by an nfet footer, holds `vwl` at 0.9 vdd.
 The engine drives `wk`, so one start runs both passes, and the tester only sets `weak_en` and
 reads `fail_pass`. The drop is a ratio of matched units, so it needs no reference and follows
-vdd (158 to 159 mV at 1.6 V and 193 to 194 mV at 1.95 V at every corner, from a transient of a
-written row), and the string draws 30 to 38 uA only while the pass runs. A supply pin lowered
+vdd (157.7 to 159.2 mV at 1.6 V and 192.7 to 194.1 mV at 1.95 V at every corner, from a
+transient of a written row), and the string draws 30 to 38 uA only while the pass runs. A supply pin lowered
 by the tester would have cost a pin and a tester channel, and the tester would have to stop
 the engine between the passes. A word line draws no DC current, so the divider's 4.5 kOhm
 source only slows the word line's rise in the pass (1.0 to 2.5 ns to 0.8 vdd).
@@ -308,13 +311,16 @@ sizing loop, which rewrites the group table, the schematics and `sizing/loop_rec
 writes the schematic access time at typical into `sizing/reference.toml`; it runs only before
 a new read path is drawn.
 
-In the sign-off run above, each long run took, on one thread: pattern 260 to 295 s, power
+In the sign-off run of commit 966167d, each long run took, on one thread: pattern 260 to 295 s, power
 657 s, standby 214 s, the input-window bench 127 to 147 s, the read-timing bench about 30 s a
 sample and the access bench 13 to 26 s a run. The whole `signoff run` of regfile took 1151 s
 on 8 cores (spec 1094 s, faults 57 s), and the column's 19 s. The whole `.ci/run`, with an
 empty HOME in a fresh clone of commit 2f470f2 beside the project, passed in 1192 s on 8 cores
 (248 tests passed, column and regfile SIGNOFF PASS). A fresh clone of commit 3ab83db passed the
 same way in 1739 s, with a pattern run and up to three other ngspice runs sharing the machine.
+With the weak-write pass, a fresh clone of commit 725088d passed in 1596 s with nothing else
+running (285 tests passed, column and regfile SIGNOFF PASS; regfile's spec check took 1358 s
+and its three planted faults 212 s, the pattern runs 280 to 318 s and the power run 729 s).
 
 ## Documents
 
