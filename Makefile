@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAF_LAYOUTS := rf_bitcell rf_wdrv rf_rdsense rf_olatch rf_repcell
+LEAF_LAYOUTS := rf_bitcell rf_wdrv rf_rdsense rf_olatch rf_repcell rf_wldrv rf_predec rf_ctrl rf_dlat rf_vwl
 
 .PHONY: all setup netlist layout generated groups pytest pattern bench signoff freeze plots mc mc-cells mc-weak mc-timing sizing model logic coverage flow test
 

@@ -813,7 +813,7 @@ Layout
    column's sense block.
 
 The critical column is drawn by Magic Tcl scripts in ``layout/``, one a leaf block and one that
-stacks the write driver, sixteen cells at a 2.915 um pitch, the sense block and the latch. Its
+stacks the write driver, sixteen cells at a 2.845 um pitch, the sense block and the latch. Its
 bounding rectangle is 6.40 x 63.95 um (409.28 um2, from gdstk). The replica bitline is drawn
 the same way beside it: sixteen replica cells at the same pitch, each the cell's read stack
 with its storage gate tied to vdd and the cell's metal1 write word line drawn and tied to vss,
@@ -849,6 +849,37 @@ adds 10 to 15%.
    * - fs_hot
      - 3.09 / 2.90
      - 3.47 / 3.25
+
+The periphery leaves are drawn by their own scripts too, with devices from the kit's generators
+and wires painted by each script. They pass DRC and LVS alone in ``signoff run
+signoff/macro.toml``, and the weak-write rail's drop on the extracted rail, word-line driver and
+cells is 157.7 to 162.2 mV at 1.6 V and 192.5 to 194.2 mV at 1.95 V over tt, ss_cold and ff_hot
+(row ``rail_drop_drawn``, on the working tree of the change that drew them). They are not yet
+placed into a macro, so the macro's benches still simulate their schematics.
+
+.. list-table:: Drawn periphery leaves (bounding rectangles, whose areas signoff reports)
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Leaf
+     - Size (um)
+     - Drawn as
+   * - ``rf_wldrv``
+     - 7.75 x 2.845
+     - at the cell pitch, so 16 stack beside 16 rows; supplies and ``vwl`` on full-height metal2
+   * - ``rf_predec``
+     - 18.40 x 6.70
+     - address inverters, then four NAND3 and inverter slices with outputs on metal2
+   * - ``rf_ctrl``
+     - 26.05 x 17.16
+     - two mirrored rows of gates on a shared vdd rail, links between the rows on metal3
+   * - ``rf_dlat``
+     - 4.40 x 4.25
+     - a slice whose clock phases and rails run edge to edge, so 26 abut in a row
+   * - ``rf_vwl``
+     - 9.80 x 16.50
+     - ten resistor units side by side in one orientation, the switch as one 16-finger device
+
 
 The other fifteen columns, the decoders, the control and the
 input latches are not drawn yet, so the macro's area is not given.

@@ -308,3 +308,16 @@ and 0.7 fJ with 64 um. The switch is now 32 um, and the power bench at tt gives 
 (cells 6.6 uW, write drivers 44.9 uW), the same as before the rail was added
 (``signoff sim signoff/regfile.toml power --corner tt``, the first run on a working tree with
 the 8 um switch, the second on the design of commit 2594335).
+
+Periphery leaves: shared diffusion and split gate pads
+------------------------------------------------------
+Two kit devices of unequal width that overlap at a shared diffusion contact get contact cuts
+that do not line up, which KLayout's deck flags (licon.2), and a wide device drawn with nf = 2
+gets its gate pads on alternate sides even with the top and bottom contacts off. In the
+word-line driver and the predecoder only devices of equal width now share diffusion, the others
+join on local interconnect, and every wide device is drawn as two single-finger halves that LVS
+merges. In the input latch the output inverter's 0.84 um pfet cannot share a contact with the
+0.42 um devices without a poly-to-diffusion spacing error, so it has its own diffusion strip,
+which sets the slice's width at 4.4 um. The weak-write rail's divider has no dummy units,
+because the kit generator's dummy parameter draws none for these resistors; an edge shift of 1%
+in the end units moves the rail by about 1.4 mV at 1.8 V (an estimate, not simulated).

@@ -267,8 +267,9 @@ weak-write pass with `fail_pass` high and the right address.
 
 ### Planted faults
 
-Five planted faults are patches in `tests/faults/` that signoff applies to a copy of the
-project. In `signoff/column.toml` the read stack's lower gate on qb, once in the cell's
+Six planted faults are patches in `tests/faults/` that signoff applies to a copy of the
+project. In `signoff/macro.toml` a metal1 strap from the word-line driver's pfet source to its
+vdd track must be caught by that leaf's LVS. In `signoff/column.toml` the read stack's lower gate on qb, once in the cell's
 schematic and once in its layout, must be caught by LVS. In `signoff/regfile.toml` the
 `lat_en` driver's pull-up sized for one latch (1 um instead of 3 um) must fail read_access (it
 moves the model's rdone-to-`lat_en` parameter at ss_cold from 0.74 to 1.16 ns, and the access
@@ -282,12 +283,17 @@ pass then fails the write only from 53.7 kOhm, against 41.0 kOhm in normal mode 
 
 The project needs the `signoff` command, which holds every figure to the specification's
 limits (`signoff/regfile.limits.toml`, a locked copy) and to the project's own rows. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. There are two configurations:
+line is the verdict, and only SIGNOFF PASS is signed off. There are three configurations:
 `signoff/regfile.toml` (kind models) holds every row of the specification on the whole
 macro's benches, the model's bench, the engine's logic bench, coverage run and flow, and
 `signoff/column.toml` (kind analog) judges the drawn column's and replica's DRC, LVS and
-extraction, with read rows on each alone. Both end SIGNOFF PASS in the run above, and
-`signoff/pending` is empty.
+extraction, with read rows on each alone. Both end SIGNOFF PASS in the run above.
+`signoff/macro.toml` (kind analog) judges the drawn periphery leaves alone (the word-line
+driver at the cell pitch, the predecoder, the control block, the input latch and the
+weak-write rail): DRC, LVS and extraction of each, the weak-write rail's drop on the extracted
+rail, driver and cells (row `rail_drop_drawn`), and a planted layout fault in the word-line
+driver that its LVS must catch. The macro is not assembled yet, and `signoff/pending` lists
+what that still leaves open.
 
 ## Getting started
 
