@@ -855,7 +855,10 @@ and wires painted by each script. They pass DRC and LVS alone in ``signoff run
 signoff/macro.toml``, and the weak-write rail's drop on the extracted rail, word-line driver and
 cells is 157.7 to 162.2 mV at 1.6 V and 192.5 to 194.2 mV at 1.95 V over tt, ss_cold and ff_hot
 (row ``rail_drop_drawn``, on the working tree of the change that drew them). They are not yet
-placed into a macro, so the macro's benches still simulate their schematics.
+placed into a macro, so the macro's benches still simulate their schematics. A trial with their
+extraction in every bench gave a read access of 7.33 ns at ss_cold and 303.4 uW at tt, mostly
+from wire on the control block's slow delay-chain nodes, so the control block must be drawn again
+before the periphery's extraction joins the sign-off (doc/failures.rst).
 
 .. list-table:: Drawn periphery leaves (bounding rectangles, whose areas signoff reports)
    :header-rows: 1

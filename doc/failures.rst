@@ -321,3 +321,24 @@ merges. In the input latch the output inverter's 0.84 um pfet cannot share a con
 which sets the slice's width at 4.4 um. The weak-write rail's divider has no dummy units,
 because the kit generator's dummy parameter draws none for these resistors; an edge shift of 1%
 in the end units moves the rail by about 1.4 mV at 1.8 V (an estimate, not simulated).
+
+Drawn periphery leaves, first simulated inside the macro
+--------------------------------------------------------
+The five leaves pass DRC and LVS alone, but their first cut is too slow and draws too much
+charge once the macro's benches simulate their extraction. In a trial on the design of commit
+0877b7d, with the leaves given layout keys in a copy of ``signoff/regfile.toml`` (not committed),
+the access bench at ss_cold, -40 C gave a read access of 7.33 ns against the 5 ns limit, and the
+power bench at tt gave 303.4 uW against 250 uW. One leaf at a time showed where it comes from.
+With only ``rf_ctrl`` extracted, clk to ``wl_en_r`` is 3.77 ns against 1.94 ns and ``rdone`` to
+``lat_en`` 1.60 against 0.62 ns, because the drawn block puts 4 to 6 fF of wire on the nodes of
+its delay chain and latch-pulse stages (``dly`` 6.3 fF, ``c3`` 6.0 fF, ``ck1`` 4.3 fF, ``stop_n``
+9.3 fF), whose W 0.42 um, L 0.8 and 1 um devices were sized for the schematic's gate loads
+alone. With only ``rf_dlat`` extracted, clk to ``rclk`` doubles (0.47 to 0.98 ns) but the access
+does not move, and with only the predecoder or only the word-line driver extracted the access
+moves by less than 2%. In the power run the control group rose from 61.6 to 100.0 uW, the
+decoders from 40.7 to 50.0 uW and the input latches from 17.7 to 23.6 uW. Part of that is
+counted twice: the estimated clock-phase and predecoded-line wires of ``spice/rf_loads.spice``
+stay in the netlist while the extracted latches and predecoders hold their own share of those
+wires. The fix belongs to the macro's assembly: the control block's slow stages must sit next
+to the stages that they drive, the estimated wires must leave the nets that the extraction
+holds, and the power budget must be measured again on the drawn periphery.
