@@ -11,8 +11,10 @@ kit's devices. The read is timed by a replica bitline, which ends the read word 
 output latch once and restarts the precharge, so `rd` changes once a read. The inputs are
 captured by latches that are open while clk is low. The critical column (sixteen cells, write
 driver, precharge and sense, output latch) and the replica bitline are drawn in Magic, and
-every bench that holds them simulates their extraction. The decoders, the control block and
-the input latches are schematics.
+every bench that holds them simulates their extraction. The periphery leaves (word-line
+driver, predecoder, control block, input latch and weak-write rail) are drawn too and pass DRC
+and LVS alone, but they are not yet placed into the macro, so the benches simulate their
+schematics with estimated wires.
 
 The datasheet, with ports, timing, curves, the test mode and the model, is
 [doc/datasheet.rst](doc/datasheet.rst).
