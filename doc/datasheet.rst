@@ -856,9 +856,10 @@ signoff/macro.toml``, and the weak-write rail's drop on the extracted rail, word
 cells is 157.7 to 162.2 mV at 1.6 V and 192.5 to 194.2 mV at 1.95 V over tt, ss_cold and ff_hot
 (row ``rail_drop_drawn``, on the working tree of the change that drew them). They are not yet
 placed into a macro, so the macro's benches still simulate their schematics. A trial with their
-extraction in every bench gave a read access of 7.33 ns at ss_cold and 303.4 uW at tt, mostly
-from wire on the control block's slow delay-chain nodes, so the control block must be drawn again
-before the periphery's extraction joins the sign-off (doc/failures.rst).
+extraction in every bench gave a read access of 5.65 ns at ss_cold, -40 C against the 5 ns
+limit, after the control block was drawn a second time (7.33 ns with the first), so the
+control block's slow stages must be sized again on its extraction before the periphery's
+extraction joins the sign-off (doc/failures.rst).
 
 .. list-table:: Drawn periphery leaves (bounding rectangles, whose areas signoff reports)
    :header-rows: 1
@@ -874,8 +875,8 @@ before the periphery's extraction joins the sign-off (doc/failures.rst).
      - 18.40 x 6.70
      - address inverters, then four NAND3 and inverter slices with outputs on metal2
    * - ``rf_ctrl``
-     - 26.05 x 17.16
-     - two mirrored rows of gates on a shared vdd rail, links between the rows on metal3
+     - 27.60 x 18.50
+     - two mirrored rows of gates on a shared vdd rail, each slow stage beside the one it drives
    * - ``rf_dlat``
      - 4.40 x 4.25
      - a slice whose clock phases and rails run edge to edge, so 26 abut in a row

@@ -339,6 +339,21 @@ moves by less than 2%. In the power run the control group rose from 61.6 to 100.
 decoders from 40.7 to 50.0 uW and the input latches from 17.7 to 23.6 uW. Part of that is
 counted twice: the estimated clock-phase and predecoded-line wires of ``spice/rf_loads.spice``
 stay in the netlist while the extracted latches and predecoders hold their own share of those
-wires. The fix belongs to the macro's assembly: the control block's slow stages must sit next
-to the stages that they drive, the estimated wires must leave the nets that the extraction
-holds, and the power budget must be measured again on the drawn periphery.
+wires.
+
+The control block was then drawn a second time with each slow stage beside the one it drives
+and the slow nodes on local interconnect (``c3`` now 0.95 fF, ``c1`` 0.55 fF, ``dly`` 3.9 fF).
+With only ``rf_ctrl`` extracted, the read access at ss_cold, -40 C came to 5.55 ns (clk to
+``wl_en_r`` 2.49 ns, ``rdone`` to ``lat_en`` 1.14 ns), and with all five leaves extracted to
+5.65 ns. A probe of the delay per fF of added wire found the chain's outputs the most sensitive
+(``c3`` 0.24 ns/fF, ``c1`` 0.17 ns/fF), and even the shortest link from one stage to the next
+is about 0.5 fF. Part of the gap is not wire at all: Magic's extraction writes no ``nrd`` and
+``nrs``, so the device model's default source and drain resistance applies, while the
+schematics set both to 0. With every wire capacitance of the extracted ``rf_ctrl`` set to zero
+the bench still gave 4.61 ns, and with ``nrd=0 nrs=0`` added as well exactly the schematic's
+4.45 ns. The drawn column and replica are extracted the same way, so part of their 10 to 15%
+over the schematic may be this resistance too (not measured). These runs were made in copies of the
+project with only the layout keys changed. What is left is a change of the schematic, sized on
+the extraction: shorter channels in the first stages of the delay chain, or a stronger read-stop
+latch and replica driver, with the decode guard checked again. The power trial above was run
+with the first drawing of the control block only.
