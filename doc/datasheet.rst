@@ -854,7 +854,7 @@ The periphery leaves are drawn by their own scripts too, with devices from the k
 and wires painted by each script. They pass DRC and LVS alone in ``signoff run
 signoff/macro.toml``, and the weak-write rail's drop on the extracted rail, word-line driver and
 cells is 157.7 to 162.2 mV at 1.6 V and 192.5 to 194.2 mV at 1.95 V over tt, ss_cold and ff_hot
-(row ``rail_drop_drawn``, on the working tree of the change that drew them). They are not yet
+(row ``rail_drop_drawn``, in the fresh-clone CI run of commit d0877c9). They are not yet
 placed into a macro, so the macro's benches still simulate their schematics. A trial with their
 extraction in every bench gave a read access of 5.65 ns at ss_cold, -40 C against the 5 ns
 limit, after the control block was drawn a second time (7.33 ns with the first), so the

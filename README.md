@@ -329,6 +329,9 @@ same way in 1739 s, with a pattern run and up to three other ngspice runs sharin
 With the weak-write pass, a fresh clone of commit 725088d passed in 1596 s with nothing else
 running (285 tests passed, column and regfile SIGNOFF PASS; regfile's spec check took 1358 s
 and its three planted faults 212 s, the pattern runs 280 to 318 s and the power run 729 s).
+With the periphery leaves drawn (`signoff/macro.toml` added), a fresh clone of commit d0877c9
+passed in 1594 s with nothing else running (286 tests passed, column, macro and regfile
+SIGNOFF PASS, every regfile figure as in the run of 725088d).
 
 ## Documents
 
