@@ -1,5 +1,5 @@
 * rf_vwl: the write word line's level in the weak-write pass, from a transient of one row
-* The word line draws no DC current, so its level at the end of the pulse is the rail's drop as
+* The word line draws no DC current, so once it has settled in the pulse its level is the rail's drop as
 * the cells see it. Sixteen cells write 0 on the row, the row wire is the estimated one.
 .include $ROOT/spice/rf_loads.spice
 
