@@ -86,7 +86,10 @@ Pins
      - read address
    * - rd[15:0]
      - output
-     - read data, valid from the access time until the next read cycle
+     - read data, valid from the access time until the next read cycle. The access figures
+       hold with each ``rd`` driving one kit flop input (``sky130_fd_sc_hd__dfxtp_1``) and
+       10 fF of route. A heavier load lengthens the access past the limit at the slow corner,
+       so a longer route must be buffered.
    * - wk
      - input
      - weak-write pass: 1 lowers the write word lines to 0.9 vdd, 0 in normal use; set by
@@ -193,7 +196,8 @@ One cycle, not to scale::
      -
      - ns
      - 0.27 ns needed
-   * - Read access, rising clk to rd
+   * - Read access, rising clk to rd, each ``rd`` driving one kit flop input
+       (``sky130_fd_sc_hd__dfxtp_1``) and 10 fF of route
      -
      - 5
      - ns
@@ -239,12 +243,13 @@ Electrical characteristics
      - 0
      - all five corners
      - extracted
-   * - Read access, rising clk to latched rd
+   * - Read access, rising clk to latched rd, each ``rd`` driving one kit flop input
+       (``sky130_fd_sc_hd__dfxtp_1``) and 10 fF of route
      - at most 5 ns
      - 4.45 ns
      - ss_cold, -40 C
      - extracted
-   * - Read access at typical
+   * - Read access at typical, with the same ``rd`` load
      -
      - 2.57 ns
      - tt
@@ -299,9 +304,9 @@ Electrical characteristics
      - 0.76 uA
      - ff_hot
      - extracted
-   * - Extracted access against the frozen schematic reference
-     - at most 3.5% (stretch)
-     - 1.8%
+   * - Extracted access against the schematic access at typical (stretch)
+     - at most 3.5%
+     - missed: 11 to 13% (Layout table)
      - tt
      - extracted
    * - Model against the transistors on read access

@@ -284,3 +284,9 @@ a weak-write test mode to the plan.
        ``weak_pass_normal_fails`` (512 weak-cell faults in the coverage run), the planted fault
        ``weak_pass_rail_shorted``, and a 1000-sample run of the weak-pass margin at fs_hot
        (``make mc-weak``).
+   * - RV13
+     - minor
+     - The stretch row's reference was frozen with the drawn column extracted, so its 1.8%
+       leaves out the column's wiring.
+     - None in the circuit. The documents report the row missed at 11 to 13%.
+     - Datasheet, Layout table at tt.

@@ -74,7 +74,7 @@ judged at -40, 27 and 125 C at every corner.
 | Engine's flow: worst hold slack, slow / fast, 5% derate | at least 0 | 0.666 / 0.207 ns | | OpenROAD |
 | Engine's flow: derate applied early and late | at least 5% | 5% | | OpenROAD |
 | Standby current (stretch) | at most 5 uA | 0.76 uA | ff_hot | extracted |
-| Extracted access against the frozen reference (stretch) | at most 3.5% | 1.8% | tt | extracted |
+| Extracted access against the schematic access at typical (stretch) | at most 3.5% | missed: 11 to 13% (Layout table) | tt | extracted |
 | Read timing: rbl below the sense trip when the latch opens, mean of 30 samples | at least 100 mV | 626 mV | sf_cold | extracted |
 | Read timing, sigma (stretch) | at most 50 mV | 36.0 mV | ss_cold | extracted |
 | Read timing, worst mean less 4 sigma | at least 100 mV | 481 mV | | extracted |
@@ -95,6 +95,12 @@ judged at -40, 27 and 125 C at every corner.
 | Weak-write pass write margin, worst mean less 4 sigma | at least 100 mV | 300 mV | | schematic |
 | Weak-write faults that the weak-write pass misses, of 512 | 0 | 0 | | model |
 | Weak-write faults that fail the normal pass, of 512 | 0 | 0 | | model |
+
+The read-access figures hold with each `rd` driving one kit flop input
+(`sky130_fd_sc_hd__dfxtp_1`) and 10 fF of route, the load in every bench that times a read. A
+heavier load lengthens the access past the limit at the slow corner, so a longer route must be
+buffered. The Layout table named in the stretch row on access is the datasheet's, and the
+reference that signoff's own row on it uses is described under Layout-aware sizing.
 
 The last twenty rows are the project's own, in `signoff/regfile.toml`. The write margin is
 the smaller of the two write directions of each sample. The read-timing rows come from
@@ -190,11 +196,13 @@ cycle (the gates on `rwl`, the junctions on 17 bitlines), about 1.1 uW, and the 
 uW at 0.63 um against the 250 uW row, so the bound is 0.70 um. The other bounds are design
 limits.
 
-The reference is the schematic access time at typical, frozen by `make freeze`
+The reference is the access bench's time at typical, frozen by `make freeze`
 (`sizing/reference.toml`). The first, 1.8843 ns, was frozen on commit abe0ca8 before any
-layout. The replica and the input latches changed the read path, so it was frozen once more on
-commit d44f152, with the new read path as a schematic and the column already drawn, before the
-replica's layout was committed: 2.5217 ns. The file keeps the first reference beside the new.
+layout, as a schematic figure. The replica and the input latches changed the read path, so it
+was frozen once more on commit d44f152, before the replica's layout was committed: 2.5217 ns.
+That freeze ran with the drawn column extracted, so the present reference already holds the
+column's wiring and is not a schematic figure. The file keeps the first reference beside the
+new.
 
 The loop on the new design ran once, on commit 47803dd:
 
@@ -207,7 +215,10 @@ The loop on the new design ran once, on commit 47803dd:
 After step 1 the read stack sat at its bound, and a wider precharge pair moved the access time
 away from the reference (2.5694 ns at 0.6 um). No move changed the access time by 1 ps, so the
 loop walked the write driver up and down between its two smallest widths, and the best sizes
-are those of step 1. The stretch row against the reference (3.5%) is met at 1.8%.
+are those of step 1. The loop ends 1.8% from that reference (the figure that signoff prints for
+row `access_vs_reference`), and the stretch row, taken against the schematic read path, is
+missed by 11 to 13% at tt (the datasheet's Layout table, schematic runs of commit 2f470f2
+against the extracted runs of commit 966167d).
 
 The first loop, on the earlier design (commit 4002abc, record in the history of
 `sizing/loop_record.csv`), went from 2.1026 to 2.0455 ns against 1.8843 ns by widening the read
@@ -316,8 +327,9 @@ its coverage run and its flow alone. Longer runs are make targets outside CI: `m
 also apart as `make mc-cells`, `make mc-weak` and `make mc-timing`), `make sizing` (the
 sizing loop, which rewrites the group table, the schematics and `sizing/loop_record.csv`) and
 `make plots` (the datasheet's curves; it runs a power bench of about 11 minutes). `make freeze`
-writes the schematic access time at typical into `sizing/reference.toml`; it runs only before
-a new read path is drawn.
+writes the access bench's time at typical into `sizing/reference.toml`, with the blocks that
+have a layout key in `signoff/regfile.toml` simulated from their extraction. It runs only
+before a new read path is drawn.
 
 In the sign-off run of commit 966167d, each long run took, on one thread: pattern 260 to 295 s, power
 657 s, standby 214 s, the input-window bench 127 to 147 s, the read-timing bench about 30 s a
